@@ -3,13 +3,13 @@
 .include pseudores.spice
 .include prbias.spice
 
-.subckt lna vdda vss inp inn outp outn fs ib_ota ib_cm ib_pr
-xota vdda vss sump sumn outp outn cmfb ib_ota lna_ota
-xcm vdda vss outp outn cmfb vref ib_cm lna_cmfb
+.subckt lna vdda vss inp inn outp outn fbp fbn cmo cmi fs ib_ota ib_cm ib_pr
+xota vdda vss sump sumn outp outn cmi cms ib_ota lna_ota
+xcm vdda vss outp outn cmo cms fs vref ib_cm lna_cmfb
 xbias vdda vss fs vref ib_pr gate prbias
 
 * each side crosses over, so the stage is non-inverting from inp-inn to outp-outn
-* cin, 25 units of 0.4 pF per side, top plates on the summing nodes
+* cin, 50 units of 0.4 pF per side, top plates on the summing nodes
 xcp1 sump inp cap_cmim w=16.33u l=16.33u
 xcp2 sump inp cap_cmim w=16.33u l=16.33u
 xcp3 sump inp cap_cmim w=16.33u l=16.33u
@@ -35,6 +35,31 @@ xcp22 sump inp cap_cmim w=16.33u l=16.33u
 xcp23 sump inp cap_cmim w=16.33u l=16.33u
 xcp24 sump inp cap_cmim w=16.33u l=16.33u
 xcp25 sump inp cap_cmim w=16.33u l=16.33u
+xcp26 sump inp cap_cmim w=16.33u l=16.33u
+xcp27 sump inp cap_cmim w=16.33u l=16.33u
+xcp28 sump inp cap_cmim w=16.33u l=16.33u
+xcp29 sump inp cap_cmim w=16.33u l=16.33u
+xcp30 sump inp cap_cmim w=16.33u l=16.33u
+xcp31 sump inp cap_cmim w=16.33u l=16.33u
+xcp32 sump inp cap_cmim w=16.33u l=16.33u
+xcp33 sump inp cap_cmim w=16.33u l=16.33u
+xcp34 sump inp cap_cmim w=16.33u l=16.33u
+xcp35 sump inp cap_cmim w=16.33u l=16.33u
+xcp36 sump inp cap_cmim w=16.33u l=16.33u
+xcp37 sump inp cap_cmim w=16.33u l=16.33u
+xcp38 sump inp cap_cmim w=16.33u l=16.33u
+xcp39 sump inp cap_cmim w=16.33u l=16.33u
+xcp40 sump inp cap_cmim w=16.33u l=16.33u
+xcp41 sump inp cap_cmim w=16.33u l=16.33u
+xcp42 sump inp cap_cmim w=16.33u l=16.33u
+xcp43 sump inp cap_cmim w=16.33u l=16.33u
+xcp44 sump inp cap_cmim w=16.33u l=16.33u
+xcp45 sump inp cap_cmim w=16.33u l=16.33u
+xcp46 sump inp cap_cmim w=16.33u l=16.33u
+xcp47 sump inp cap_cmim w=16.33u l=16.33u
+xcp48 sump inp cap_cmim w=16.33u l=16.33u
+xcp49 sump inp cap_cmim w=16.33u l=16.33u
+xcp50 sump inp cap_cmim w=16.33u l=16.33u
 
 xcn1 sumn inn cap_cmim w=16.33u l=16.33u
 xcn2 sumn inn cap_cmim w=16.33u l=16.33u
@@ -61,23 +86,41 @@ xcn22 sumn inn cap_cmim w=16.33u l=16.33u
 xcn23 sumn inn cap_cmim w=16.33u l=16.33u
 xcn24 sumn inn cap_cmim w=16.33u l=16.33u
 xcn25 sumn inn cap_cmim w=16.33u l=16.33u
+xcn26 sumn inn cap_cmim w=16.33u l=16.33u
+xcn27 sumn inn cap_cmim w=16.33u l=16.33u
+xcn28 sumn inn cap_cmim w=16.33u l=16.33u
+xcn29 sumn inn cap_cmim w=16.33u l=16.33u
+xcn30 sumn inn cap_cmim w=16.33u l=16.33u
+xcn31 sumn inn cap_cmim w=16.33u l=16.33u
+xcn32 sumn inn cap_cmim w=16.33u l=16.33u
+xcn33 sumn inn cap_cmim w=16.33u l=16.33u
+xcn34 sumn inn cap_cmim w=16.33u l=16.33u
+xcn35 sumn inn cap_cmim w=16.33u l=16.33u
+xcn36 sumn inn cap_cmim w=16.33u l=16.33u
+xcn37 sumn inn cap_cmim w=16.33u l=16.33u
+xcn38 sumn inn cap_cmim w=16.33u l=16.33u
+xcn39 sumn inn cap_cmim w=16.33u l=16.33u
+xcn40 sumn inn cap_cmim w=16.33u l=16.33u
+xcn41 sumn inn cap_cmim w=16.33u l=16.33u
+xcn42 sumn inn cap_cmim w=16.33u l=16.33u
+xcn43 sumn inn cap_cmim w=16.33u l=16.33u
+xcn44 sumn inn cap_cmim w=16.33u l=16.33u
+xcn45 sumn inn cap_cmim w=16.33u l=16.33u
+xcn46 sumn inn cap_cmim w=16.33u l=16.33u
+xcn47 sumn inn cap_cmim w=16.33u l=16.33u
+xcn48 sumn inn cap_cmim w=16.33u l=16.33u
+xcn49 sumn inn cap_cmim w=16.33u l=16.33u
+xcn50 sumn inn cap_cmim w=16.33u l=16.33u
 
-* cf, one unit per side
-xfp outn sump cap_cmim w=16.33u l=16.33u
-xfn outp sumn cap_cmim w=16.33u l=16.33u
+* cf, two units per side, returned through fbp and fbn
+xfp1 fbp sump cap_cmim w=16.33u l=16.33u
+xfp2 fbp sump cap_cmim w=16.33u l=16.33u
+xfn1 fbn sumn cap_cmim w=16.33u l=16.33u
+xfn2 fbn sumn cap_cmim w=16.33u l=16.33u
 
 * two pseudo-resistors in series across each cf halve the lower corner
 xrp1 sump midp gate pseudores
-xrp2 midp outn gate pseudores
+xrp2 midp fbp gate pseudores
 xrn1 sumn midn gate pseudores
-xrn2 midn outp gate pseudores
-
-* wire estimate
-cw_sump sump vss 30f
-* wire estimate
-cw_sumn sumn vss 30f
-* wire estimate
-cw_outp outp vss 30f
-* wire estimate
-cw_outn outn vss 30f
+xrn2 midn fbn gate pseudores
 .ends lna

@@ -1,22 +1,27 @@
-.subckt lna_ota vdda vss inp inn outp outn cmfb ib
+.subckt lna_ota vdda vss inp inn outp outn cmi cms ib
 * bias input, 50 nA sunk by iref
 xmpb ib ib vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail, 14 units
-xmt tail ib vdda vdda sg13_lv_pmos w=14u l=4u ng=14 as=4.76p ad=4.76p ps=46.72u pd=46.72u
+* tail, 15 units, one of them for the replica
+xmt tail ib vdda vdda sg13_lv_pmos w=15u l=4u ng=15 as=5.1p ad=5.1p ps=50.06u pd=50.06u
 
 * input pair, wells on the tail
 * wide and short because gate tunnelling, not the pseudo-resistors, sets the summing-node dc level and noise
 xm1 foldn inp tail tail sg13_lv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=165.44u pd=165.44u
 xm2 foldp inn tail tail sg13_lv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=165.44u pd=165.44u
 
+* replica of one input device at its current density, hung from the tail
+* its gate sits one pair vsg below the tail, which is where the summing nodes are, so cms is their common mode
+xmr cms cms tail tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrs cms nb vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * fixed folding sinks, six units of the nb branch
 xmsp foldp nb vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsn foldn nb vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trimmed folding sinks driven by the common-mode loop
-xmcp foldp cmfb vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xmcn foldn cmfb vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmcp foldp cmi vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmcn foldn cmi vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 
 * nmos cascodes
 xmnp outp vbn foldp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -44,7 +44,8 @@ xhdr vdd vdda hdr_b hdr
 xiref vdda vss bias_en ib_lna ib_cm ib_bpf ib_pga ib_prl ib_prb ib_prp iref
 
 * signal chain
-xlna vdda vss elp eln lna_outp lna_outn fs_lna ib_lna ib_cm ib_prl lna
+* feedback returns cross over to the opposite outputs, and the common-mode control closes on lna_cm
+xlna vdda vss elp eln lna_outp lna_outn lna_outn lna_outp lna_cm lna_cm fs_lna ib_lna ib_cm ib_prl lna
 xbpf vdda vss lna_outp lna_outn bpf_out vcm fs_bpf boost ib_bpf ib_prb bpf
 xpga vdda vss bpf_out aout vcm fs_pga boost gain ib_pga ib_prp pga
 
@@ -60,8 +61,8 @@ cw_ib_pga ib_pga vss 30f
 cw_ib_prl ib_prl vss 20f
 cw_ib_prb ib_prb vss 30f
 cw_ib_prp ib_prp vss 30f
-cw_lna_outp lna_outp vss 10f
-cw_lna_outn lna_outn vss 10f
+cw_lna_outp lna_outp vss 40f
+cw_lna_outn lna_outn vss 40f
 cw_bpf_out bpf_out vss 10f
 cw_aout aout vss 20f
 cw_tap tap vss 10f

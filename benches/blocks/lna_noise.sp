@@ -14,7 +14,9 @@ vin elp el dc 0 ac 1
 rinp elp inp 10k
 rinn el inn 10k
 
-xdut vdda 0 inp inn outp outn fs ib_ota ib_cm ib_pr lna
+xdut vdda 0 inp inn outp outn outn outp cm cm fs ib_ota ib_cm ib_pr lna
+cwp outp 0 30f
+cwn outn 0 30f
 
 * bandpass input seen differentially, 4 pF per side to a held node
 xlp outp load cap_cmim w=51.64u l=51.64u
