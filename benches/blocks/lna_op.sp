@@ -54,7 +54,10 @@ let lna_sum_p_v = v(xdut.sump)
 let lna_sum_n_v = v(xdut.sumn)
 let lna_out_cm_v = (v(outp) + v(outn))/2
 let lna_out_diff_mv = 1e3*(v(outp) - v(outn))
-print lna_sum_p_v lna_sum_n_v lna_out_cm_v lna_out_diff_mv
+let lna_cms_v = v(xdut.cms)
+let lna_fold_v = v(xdut.xota.foldp)
+let lna_tail_headroom_v = v(vdda) - v(xdut.xota.tail)
+print lna_sum_p_v lna_sum_n_v lna_out_cm_v lna_out_diff_mv lna_cms_v lna_fold_v lna_tail_headroom_v
 
 ac dec 20 1e-6 1e6
 let gain_db = vdb(outp, outn)
