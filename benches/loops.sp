@@ -16,78 +16,16 @@ cfs vdda fs 1n
 rfs fs 0 1meg
 
 * low-noise stage
-.subckt lna_loop vdda vss vcm fs drivep driven outp outn
+.subckt lna_loop vdda vss vcm fs outp outn fbp fbn cmo cmi
 * reference and electrodes at vcm through 10 kohm
 xiref vdda vss vdda ib_ota ib_cm ib_bpf ib_pga ib_prl ib_prb ib_prp iref
 rinp vcm inp 10k
 rinn vcm inn 10k
 
-* stage under test, wired by hand around the break; keep it in step with spice/lna.spice
-xota vdda vss sump sumn drivep driven cmfb ib_ota lna_ota
-xcm vdda vss outp outn cmfb vref ib_cm lna_cmfb
-xbias vdda vss vss vref ib_prl gate prbias
-xcp1 sump inp cap_cmim w=16.33u l=16.33u
-xcp2 sump inp cap_cmim w=16.33u l=16.33u
-xcp3 sump inp cap_cmim w=16.33u l=16.33u
-xcp4 sump inp cap_cmim w=16.33u l=16.33u
-xcp5 sump inp cap_cmim w=16.33u l=16.33u
-xcp6 sump inp cap_cmim w=16.33u l=16.33u
-xcp7 sump inp cap_cmim w=16.33u l=16.33u
-xcp8 sump inp cap_cmim w=16.33u l=16.33u
-xcp9 sump inp cap_cmim w=16.33u l=16.33u
-xcp10 sump inp cap_cmim w=16.33u l=16.33u
-xcp11 sump inp cap_cmim w=16.33u l=16.33u
-xcp12 sump inp cap_cmim w=16.33u l=16.33u
-xcp13 sump inp cap_cmim w=16.33u l=16.33u
-xcp14 sump inp cap_cmim w=16.33u l=16.33u
-xcp15 sump inp cap_cmim w=16.33u l=16.33u
-xcp16 sump inp cap_cmim w=16.33u l=16.33u
-xcp17 sump inp cap_cmim w=16.33u l=16.33u
-xcp18 sump inp cap_cmim w=16.33u l=16.33u
-xcp19 sump inp cap_cmim w=16.33u l=16.33u
-xcp20 sump inp cap_cmim w=16.33u l=16.33u
-xcp21 sump inp cap_cmim w=16.33u l=16.33u
-xcp22 sump inp cap_cmim w=16.33u l=16.33u
-xcp23 sump inp cap_cmim w=16.33u l=16.33u
-xcp24 sump inp cap_cmim w=16.33u l=16.33u
-xcp25 sump inp cap_cmim w=16.33u l=16.33u
-xcn1 sumn inn cap_cmim w=16.33u l=16.33u
-xcn2 sumn inn cap_cmim w=16.33u l=16.33u
-xcn3 sumn inn cap_cmim w=16.33u l=16.33u
-xcn4 sumn inn cap_cmim w=16.33u l=16.33u
-xcn5 sumn inn cap_cmim w=16.33u l=16.33u
-xcn6 sumn inn cap_cmim w=16.33u l=16.33u
-xcn7 sumn inn cap_cmim w=16.33u l=16.33u
-xcn8 sumn inn cap_cmim w=16.33u l=16.33u
-xcn9 sumn inn cap_cmim w=16.33u l=16.33u
-xcn10 sumn inn cap_cmim w=16.33u l=16.33u
-xcn11 sumn inn cap_cmim w=16.33u l=16.33u
-xcn12 sumn inn cap_cmim w=16.33u l=16.33u
-xcn13 sumn inn cap_cmim w=16.33u l=16.33u
-xcn14 sumn inn cap_cmim w=16.33u l=16.33u
-xcn15 sumn inn cap_cmim w=16.33u l=16.33u
-xcn16 sumn inn cap_cmim w=16.33u l=16.33u
-xcn17 sumn inn cap_cmim w=16.33u l=16.33u
-xcn18 sumn inn cap_cmim w=16.33u l=16.33u
-xcn19 sumn inn cap_cmim w=16.33u l=16.33u
-xcn20 sumn inn cap_cmim w=16.33u l=16.33u
-xcn21 sumn inn cap_cmim w=16.33u l=16.33u
-xcn22 sumn inn cap_cmim w=16.33u l=16.33u
-xcn23 sumn inn cap_cmim w=16.33u l=16.33u
-xcn24 sumn inn cap_cmim w=16.33u l=16.33u
-xcn25 sumn inn cap_cmim w=16.33u l=16.33u
-xfp outn sump cap_cmim w=16.33u l=16.33u
-xfn outp sumn cap_cmim w=16.33u l=16.33u
-xrp1 sump midp gate pseudores
-xrp2 midp outn gate pseudores
-xrn1 sumn midn gate pseudores
-xrn2 midn outp gate pseudores
-cw_sump sump vss 30f
-cw_sumn sumn vss 30f
-cw_outp outp vss 30f
-cw_outn outn vss 30f
-cw_lna_outp outp vss 10f
-cw_lna_outn outn vss 10f
+* stage under test, opened at its feedback and common-mode ports
+xlna vdda vss inp inn outp outn fbp fbn cmo cmi vss ib_ota ib_cm ib_prl lna
+cw_lna_outp outp vss 40f
+cw_lna_outn outn vss 40f
 
 * next stages
 xbpf vdda vss outp outn bpf_out vcm fs vss ib_bpf ib_prb bpf
@@ -106,9 +44,9 @@ rinp vcm inp 10k
 rinn vcm inn 10k
 
 * driving stage
-xlna vdda vss inp inn lna_outp lna_outn vss ib_ota ib_cm ib_prl lna
-cw_lna_outp lna_outp vss 10f
-cw_lna_outn lna_outn vss 10f
+xlna vdda vss inp inn lna_outp lna_outn lna_outn lna_outp lna_cm lna_cm vss ib_ota ib_cm ib_prl lna
+cw_lna_outp lna_outp vss 40f
+cw_lna_outn lna_outn vss 40f
 
 * stage under test, wired by hand around the break; keep it in step with spice/bpf.spice
 xota vdda vss pos neg drive vss ib_bpf bpf_ota
@@ -142,9 +80,9 @@ rinp vcm inp 10k
 rinn vcm inn 10k
 
 * driving stages
-xlna vdda vss inp inn lna_outp lna_outn vss ib_ota ib_cm ib_prl lna
-cw_lna_outp lna_outp vss 10f
-cw_lna_outn lna_outn vss 10f
+xlna vdda vss inp inn lna_outp lna_outn lna_outn lna_outp lna_cm lna_cm vss ib_ota ib_cm ib_prl lna
+cw_lna_outp lna_outp vss 40f
+cw_lna_outn lna_outn vss 40f
 xbpf vdda vss lna_outp lna_outn bpf_out vcm fs vss ib_bpf ib_prb bpf
 cw_bpf_out bpf_out vss 10f
 
@@ -173,13 +111,15 @@ caout out vss 2p
 xcomp vdda vss out vcm vss decision comp
 .ends pga_loop
 
-* each loop opened at its ota output by a zero-volt source and a current source, both silent at dc,
-* so the operating point is that of the closed chain
-xlna vdda 0 vcm fs lna_drivep lna_driven lna_outp lna_outn lna_loop
-vlna_p lna_drivep lna_outp dc 0 ac 0
-vlna_n lna_driven lna_outn dc 0 ac 0
-ilna_p 0 lna_outp dc 0 ac 0
-ilna_n 0 lna_outn dc 0 ac 0
+* each loop opened by a zero-volt source and a current source, both silent at dc, so the operating
+* point is that of the closed chain; the low-noise outputs return crossed, outp through fbn and outn through fbp
+xlna vdda 0 vcm fs lna_outp lna_outn lna_fbp lna_fbn lna_cmo lna_cmi lna_loop
+vlna_p lna_outp lna_fbn dc 0 ac 0
+vlna_n lna_outn lna_fbp dc 0 ac 0
+ilna_p 0 lna_fbn dc 0 ac 0
+ilna_n 0 lna_fbp dc 0 ac 0
+vlna_cm lna_cmo lna_cmi dc 0 ac 0
+ilna_cm 0 lna_cmi dc 0 ac 0
 
 xbpf vdda 0 vcm fs bpf_drive bpf_out bpf_loop
 vbpf bpf_drive bpf_out dc 0 ac 0
@@ -203,18 +143,20 @@ ipga 0 pga_out dc 0 ac 0
 
 .control
 set num_threads=1
-save lna_drivep lna_driven lna_outp lna_outn bpf_drive bpf_out pga_drive pga_out
-save vlna_p#branch vlna_n#branch vbpf#branch vpga#branch
-save vcm xlna.vref xbpf.lna_outp xbpf.lna_outn xpga.bpf_out
+save lna_outp lna_outn lna_fbp lna_fbn lna_cmo lna_cmi bpf_drive bpf_out pga_drive pga_out
+save vlna_p#branch vlna_n#branch vlna_cm#branch vbpf#branch vpga#branch
+save vcm xlna.xlna.vref xbpf.lna_outp xbpf.lna_outn xpga.bpf_out
 
 * the pseudo-resistor nodes of the miller stages defeat newton at every corner, so the
 * operating point is the released chain 100 ms after power-up, reached by a transient op
+* with 50 us steps the transient op passes at tt and ff_hot and ends in nan at ss_cold, where
+* 10, 20, 30 and 200 us failed as well (doc/failures/simulator-nan.rst)
 optran 0 0 0 50u 100m 0
 
 * operating point offsets
 op
 let lna_op_offset_mv = (v(lna_outp) - v(lna_outn))*1000
-let lna_cm_op_offset_mv = ((v(lna_outp) + v(lna_outn))/2 - v(xlna.vref))*1000
+let lna_cm_op_offset_mv = ((v(lna_outp) + v(lna_outn))/2 - v(xlna.xlna.vref))*1000
 let bpf_op_offset_mv = (v(bpf_out) - v(vcm))*1000
 let pga_op_offset_mv = (v(pga_out) - v(vcm))*1000
 let lna_source_op_offset_mv = (v(xbpf.lna_outp) - v(xbpf.lna_outn))*1000
@@ -230,7 +172,7 @@ alter @vbpf[acmag]=1
 alter @vpga[acmag]=1
 ac dec 20 1e-6 1e7
 set voltage_run = $curplot
-let lna_voltage_loop = -(v(lna_drivep) - v(lna_driven))/(v(lna_outp) - v(lna_outn))
+let lna_voltage_loop = -(v(lna_outp) - v(lna_outn))/(v(lna_fbn) - v(lna_fbp))
 let bpf_voltage_loop = -v(bpf_drive)/v(bpf_out)
 let pga_voltage_loop = -v(pga_drive)/v(pga_out)
 
@@ -275,31 +217,30 @@ meas ac pga_ugf_hz when pga_db=0 fall=last
 meas ac pga_phase_deg find pga_deg at=pga_ugf_hz
 let pga_pm_deg = 180 + pga_phase_deg
 print lna_pm_deg bpf_pm_deg pga_pm_deg
+
+* loop gain left at 10 hz
+meas ac lna_gain_10hz_db find lna_db at=10
+meas ac bpf_gain_10hz_db find bpf_db at=10
+meas ac pga_gain_10hz_db find pga_db at=10
 set wr_vecnames
 set wr_singlescale
 wrdata loops_dm.dat lna_db lna_deg bpf_db bpf_deg pga_db pga_deg
 
-* common-mode voltage injection, low-noise stage only
+* common-mode voltage injection at cmo, low-noise stage only
 alter @ibpf[acmag]=0
 alter @ipga[acmag]=0
 alter @ilna_p[acmag]=0
 alter @ilna_n[acmag]=0
-alter @ilna_n[acphase]=0
-alter @vlna_p[acmag]=1
-alter @vlna_n[acmag]=1
-alter @vlna_n[acphase]=0
+alter @vlna_cm[acmag]=1
 ac dec 20 1e-6 1e7
 set voltage_run = $curplot
-let lna_cm_voltage_loop = -(v(lna_drivep) + v(lna_driven))/(v(lna_outp) + v(lna_outn))
+let lna_cm_voltage_loop = -v(lna_cmo)/v(lna_cmi)
 
-* common-mode current injection
-alter @vlna_p[acmag]=0
-alter @vlna_n[acmag]=0
-alter @ilna_p[acmag]=1
-alter @ilna_n[acmag]=1
+* common-mode current injection at cmi
+alter @vlna_cm[acmag]=0
+alter @ilna_cm[acmag]=1
 ac dec 20 1e-6 1e7
-let lna_cm_drive_current = vlna_p#branch + vlna_n#branch
-let lna_cm_current_loop = -lna_cm_drive_current/(lna_cm_drive_current + 2)
+let lna_cm_current_loop = -vlna_cm#branch/(vlna_cm#branch + 1)
 let lna_cm_voltage_loop = {$voltage_run}.lna_cm_voltage_loop
 let lna_cm_loop = (lna_cm_voltage_loop*lna_cm_current_loop - 1)/(lna_cm_voltage_loop + lna_cm_current_loop + 2)
 let lna_cm_db = db(lna_cm_loop)
@@ -308,6 +249,7 @@ meas ac lna_cm_ugf_hz when lna_cm_db=0 fall=last
 meas ac lna_cm_phase_deg find lna_cm_deg at=lna_cm_ugf_hz
 let lna_cm_pm_deg = 180 + lna_cm_phase_deg
 print lna_cm_pm_deg
+meas ac lna_cm_gain_10hz_db find lna_cm_db at=10
 wrdata loops_cm.dat lna_cm_db lna_cm_deg
 .endc
 .end
