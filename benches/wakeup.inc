@@ -1,7 +1,9 @@
 .include ../spice/sukfe.spice
 
 * supplies, the system vcm buffer through 1 kohm
-vsupply vdd 0 {vdd}
+* vdd rises in 20 us with en low, and the run starts from the held state below without an operating point:
+* the operating point of the powered-down chain has no well-defined solution and ends in nan at some corners
+vsupply vdd 0 pwl(0 0 20u {vdd})
 vcm_source vcm_pin 0 {vcm}
 rcm vcm_pin vcm 1k
 

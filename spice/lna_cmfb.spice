@@ -11,8 +11,8 @@ xmb1 dump outn sb sb sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xmb2 cmo vref sb sb sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * loads, cmo mirrors into the trimmed folding sinks
-xmx dump dump vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xmy cmo cmo vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmx dump dump vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xmy cmo cmo vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * settling level, near the gate-current balance level of the input pair at every corner
 * a pmos over an nmos diode falls from ss_cold to ff_hot as the balance level does, where a level taken

@@ -32,12 +32,12 @@ xmsn3 nsn2 nb vss vss sg13_lv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u p
 
 * trimmed folding sinks driven by the common-mode loop, 50 nA nominal, 0 to 100 nA
 * at ff_hot each still leaks about 16 nA at zero gate voltage, so the nominal current sits well above that
-xmcp foldp cmi vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xmcn foldn cmi vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmcp foldp cmi vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xmcn foldn cmi vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * nmos cascodes
-xmnp outp vbn foldp vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnn outn vbn foldn vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnp outp vbn foldp vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnn outn vbn foldn vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos cascodes
 xmqp outp vbp topp vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -72,10 +72,11 @@ xmd3 nd2 nb vss vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5
 * nmos cascode gate, a cascode replica over a triode stack that holds the folding node near 0.15 V at every corner
 * the low folding level lowers the input devices' drains and with them the gate-current balance level
 xmpc vbn ib vdda vdda sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmb0 vbn vbn nb1 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmb0 vbn vbn nb1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb1 nb1 vbn nb2 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmb2 nb2 vbn nb3 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmb3 nb3 vbn vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmb3 nb3 vbn nb4 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmb4 nb4 vbn vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * pmos cascode gate, 50 nA from a copy of the nb stack through a long diode
 xme1 vbp nb ne1 vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
