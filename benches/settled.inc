@@ -1,5 +1,9 @@
 .include ../spice/sukfe.spice
 
+* the summing nodes integrate femtoamperes on 20 pF; at the default reltol the transient op ends in nan
+* during the supply ramp at every corner, and at 1e-5 it passes with the steps chosen in the decks
+.option reltol=1e-5
+
 * the chain as it stands once released: header on, bias enabled, no boost, 46 dB, code 3
 vsupply vdd 0 {vdd}
 vcm_source vcm 0 {vcm}

@@ -38,7 +38,8 @@ caout aout 0 2p
 cqrs qrs 0 10f
 cready ready 0 10f
 
-* power-down state: vdda and the unpowered outputs at 0 V, while the low-noise summing nodes and elp keep the
-* charge of an earlier active period with the offset reversed, so elp starts 600 mV below its source
-.ic v(xdut.vdda)=0 v(elp)={vcm-0.3} v(eln)={vcm}
-.ic v(xdut.xchain.xlna.sump)={lna_cm} v(xdut.xchain.xlna.sumn)={lna_cm}
+* power-down state: vdda and the unpowered outputs at 0 V, the electrodes settled at their offset, and the
+* low-noise input capacitors still holding the charge of an earlier active period with the offset reversed,
+* which leaves sump 600 mV above the summing-node level of that period
+.ic v(xdut.vdda)=0 v(elp)={vcm+0.3} v(eln)={vcm}
+.ic v(xdut.xchain.xlna.sump)={lna_cm+0.6} v(xdut.xchain.xlna.sumn)={lna_cm}
