@@ -36,6 +36,9 @@ ibrk_n 0 fbp dc 0 ac 0
 vbrk_cm cmo cmi dc 0 ac 0
 ibrk_cm 0 cmi dc 0 ac 0
 
+* the transient op ends in nan during the supply ramp at the default reltol, as in settled.inc
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save outp outn fbp fbn cmo cmi bpf_out vcm xlna.vref

@@ -141,6 +141,9 @@ ipga 0 pga_out dc 0 ac 0
 .ic v(xpga.xcomp.am)=0 v(xpga.xcomp.ap)=0 v(xpga.xcomp.sb)={vdd} v(xpga.xcomp.rb)={vdd}
 .ic v(xpga.xcomp.qh)={vdd} v(xpga.xcomp.ql)=0 v(xpga.xcomp.sn)=0 v(xpga.xcomp.rn)=0 v(xpga.decision)={vdd}
 
+* the transient op ends in nan during the supply ramp at the default reltol, as in settled.inc
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save lna_outp lna_outn lna_fbp lna_fbn lna_cmo lna_cmi bpf_drive bpf_out pga_drive pga_out

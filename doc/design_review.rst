@@ -78,3 +78,89 @@ Second review
      - serious
      - detect.errors also counts every run after the first at the same R-wave.
      - tests/test_detect.py (split run at one R-wave) and the detect rows.
+
+Third review: the first transistor build
+----------------------------------------
+
+The first transistor build was read as a build is read at a design review, and a single sg13_lv_pmos was
+simulated to check the leakage that its notes report. The plan was changed where the build showed it wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The 80/1 µm input pair leaks picoamperes into each summing node, which the pseudo-resistors hold with femtoamperes. The summing nodes settle where the gate currents balance, drift there after release, and the gate-current shot noise gives most of the input noise.
+     - serious
+     - A small 4/0.5 µm pair at 50 nA, the output common mode following the summing nodes after release, a settling level near the balance level, Cin raised to 20 pF, and the noise row left open after three recorded attempts.
+     - benches/blocks/lna_op.sp and lna_tran.sp at every corner (gate currents, levels, ramp); the wake and detect rows; the noise bench, which prints the contributions by source.
+   * - T2
+     - The pseudo-resistor gate follows a fixed voltage, so its resistance follows temperature and the bandpass corner spreads twentyfold.
+     - serious
+     - prbias from a PTAT replica.
+     - Not built. Listed as ``sukfe:spec:band_low`` context and ``prbias-ptat`` in signoff/pending.
+   * - T3
+     - The loop bench measured a hand copy of the low-noise stage, so a change to the stage or its layout was never measured.
+     - serious
+     - The stage has the ports fbp, fbn, cmo and cmi, and both loop benches break its own netlist there.
+     - benches/loops.sp (pm_lna, pm_lna_cm) and benches/lna_loop.sp in signoff/lna.toml.
+   * - T4
+     - ngspice ends some runs in nan depending on the step history, and each bench keeps whichever settings passed.
+     - serious
+     - Not mended at its cause. The small-signal benches run their transient op at reltol 1e-5, and the wake and detection benches start with uic from the held state, which removed the failures seen at tt; the cmrr samples are not yet checked.
+     - Listed as ``simulator-nan`` in signoff/pending.
+   * - T5
+     - The first CI took 11,820 s of CPU, the detection bench alone 1,820 s, with trtol=1 and reltol=1e-4 in every transient.
+     - serious
+     - CPU budget per bench; tolerances chosen against a tighter run.
+     - Not built. Listed as ``ci-budget`` in signoff/pending; the README's run-time table comes from the CI run.
+   * - T6
+     - The supply bench stopped the clock before its active window, so the aon flip-flops' clocked current was left out.
+     - moderate
+     - The clock runs for 1 ms inside the active window.
+     - Not built. Listed as ``supply-clock`` in signoff/pending.
+   * - T7
+     - Drains at the gate level leave the pseudo-resistors to carry the whole gate current, which puts the stage's corner near 10 Hz.
+     - serious
+     - Not used as a lever. The output common mode follows the summing nodes instead.
+     - lna_op prints the pseudo-resistor currents and the lower corner at the operating point.
+   * - T8
+     - The OTA offset turns the gate conductance into a differential current that ramps the outputs and raises the corner, and corner runs without mismatch cannot show it.
+     - serious
+     - The pair sized for a ΔI near 18 fA at ff_hot, at a gate conductance of about 5 pS.
+     - benches/blocks/lna_mismatch.toml, 30 fixed-seed samples at ff_hot outside CI, and the wake bench with three of them (doc/notes/lna.rst).
+   * - T9
+     - A PTAT replica cannot reach femtoampere densities by mirroring.
+     - serious
+     - A PTAT gate offset from the nanoampere branch.
+     - Not built. Listed as ``prbias-ptat`` in signoff/pending.
+   * - T10
+     - A clock through the whole active window of the supply bench would cost thirteen times its budget.
+     - serious
+     - The clock runs for 1 ms.
+     - Not built. Listed as ``supply-clock`` in signoff/pending.
+   * - T11
+     - The CMFB loop did not pass through fbp and fbn, so a break there could not measure it.
+     - serious
+     - cmo and cmi are ports joined in the level above, and the common-mode loop is broken there.
+     - benches/lna_loop.sp (lna_loop.cm_pm_deg) and benches/loops.sp.
+   * - T12
+     - The wake budget left out the bandpass release residue.
+     - moderate
+     - The residue is a line of the budget.
+     - wake row at every corner.
+   * - T13
+     - A conductance spread of 4.5 times fills the bandpass window before the capacitors.
+     - moderate
+     - Spread held within 3.7 times.
+     - Not built. Listed as ``prbias-ptat`` in signoff/pending.
+   * - T14
+     - The bandpass upper corner spreads 3.8 times, because the Miller bias does not follow the beta-multiplier current.
+     - moderate
+     - The Miller bias follows the beta-multiplier current.
+     - Not built. Listed as ``bpf-upper-corner`` in signoff/pending.

@@ -1,6 +1,6 @@
 lna block transient: summing-node levels and output ramp after the fast-settle release
 .include ../../spice/lna.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5
 .param t_release=2.5m
 
 * supply ramps from 0 V in 50 us, bias sinks ramp with it
