@@ -1,6 +1,7 @@
 PYTHON ?= python3
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
+CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
 .PHONY: all rtl cases netlists test check demo clean
 
@@ -43,7 +44,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: all test
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 demo: all
 	signoff sim $(CONFIG) detect --corner tt

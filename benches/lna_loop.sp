@@ -45,9 +45,9 @@ save outp outn fbp fbn cmo cmi bpf_out vcm xlna.vref
 save vbrk_p#branch vbrk_n#branch vbrk_cm#branch
 
 * newton fails on the pseudo-resistor nodes, so the operating point is the released stage
-* 100 ms after power-up, reached by a transient op; 50 us and 20 us steps end in nan at some
-* corner (doc/failures/simulator-nan.rst), 5 us steps were seen to pass at all three
-optran 0 0 0 5u 100m 0
+* 100 ms after power-up, reached by a transient op; at reltol 1e-5, 5 us steps ended in nan at ff_hot
+* and 50 us steps were seen to pass there (doc/failures/simulator-nan.rst)
+optran 0 0 0 50u 100m 0
 
 * operating point
 op

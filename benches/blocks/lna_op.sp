@@ -47,7 +47,8 @@ let lna_pr_p_fa = -1e15*@n.xdut.xota.xm1.nsg13_lv_pmos[ige]
 let lna_pr_n_fa = -1e15*@n.xdut.xota.xm2.nsg13_lv_pmos[ige]
 let lna_pr_channel_p_fa = 1e15*@n.xdut.xrp1.xp1.nsg13_lv_pmos[ids]
 let lna_pr_channel_n_fa = 1e15*@n.xdut.xrn1.xp1.nsg13_lv_pmos[ids]
-print lna_pr_p_fa lna_pr_n_fa lna_pr_channel_p_fa lna_pr_channel_n_fa
+let lna_pr_difference_fa = lna_pr_p_fa - lna_pr_n_fa
+print lna_pr_p_fa lna_pr_n_fa lna_pr_difference_fa lna_pr_channel_p_fa lna_pr_channel_n_fa
 
 * levels
 let lna_sum_p_v = v(xdut.sump)
