@@ -103,7 +103,7 @@ simulated to check the leakage that its notes report. The plan was changed where
      - The pseudo-resistor gate follows a fixed voltage, so its resistance follows temperature and the bandpass corner spreads twentyfold.
      - serious
      - prbias from a PTAT replica.
-     - Not built. Listed as ``sukfe:spec:band_low`` context and ``prbias-ptat`` in signoff/pending.
+     - Not built. Listed as ``prbias-ptat`` in signoff/pending. band_low is met at every corner by the ac bench of the new stage, at 0.07 Hz worst (ff_hot), but the bandpass corner has not been brought into its window.
    * - T3
      - The loop bench measured a hand copy of the low-noise stage, so a change to the stage or its layout was never measured.
      - serious

@@ -17,6 +17,23 @@ What was run, on copies of the failing decks with the signoff models:
 
 So the failure depends on the step history in a chaotic way and on no single change to the circuit found so far; its source (a device model evaluated at a Newton overshoot, most likely, since the kit's PSP and r3_cmc models carry no voltage limiting) is not known. Each bench therefore keeps settings under which its corners were seen to pass where such settings were found (not for the cmrr samples), the runs are repeatable because ngspice is deterministic for one deck on one machine, and a new failure after any change to a deck is to be met the same way and added here. This is a workaround, not a fix, and stays on the pending list as simulator-nan.
 
-Settings that stand, each seen to pass where named, by `signoff sim` runs of one bench at one corner on the schematic: the strobe and enable edges as PWL sources with ns breakpoints (all transient benches); pivrel=0.1 in the detection bench (tt, ss_cold and ff_hot ran the full 0.6 s); in the ac bench a transient-op step of 1 us at tt and ff_hot and 2 us at ss_cold, picked in the deck from the supply level (each of 1, 1.5, 2, 3 and 5 us failed at one corner or another); in the noise bench, since the low-noise stage took its feedback and common-mode ports, 2 us at tt and 1 us at ss_cold and ff_hot, also picked from the supply level (0.5, 1, 1.5 and 3 us failed at tt, 2 and 3 us at ss_cold, 2 us at ff_hot); in the cmrr bench 1 us steps, under which 2 of 30 samples at tt, 28 of 30 at ss_cold and 1 of 30 at ff_hot still end in NaN and give no figure (2 us steps lost 19, 17 and 26); this stands in the pending row cmrr.
+A later search on the chain with the 20 pF low-noise stage narrowed it down without finding the device. A plain
+transient of the settled chain with every source ramped over 100 us stopped at 43.86 us at tt with "trouble with
+node vdda", at the same time point under gear, trap, reltol 1e-3, pivrel=0.1, gmin=1e-15 and itl4=100, and
+passed at reltol 1e-5. No node moved fast before the failure, and removing the comparator, the ladder or the
+low-noise stage each let it pass. The kit's rppd and rhigh resistors print vmax warnings in these runs, but
+replacing all of them with ideal resistors did not clear the failure.
 
-The loop benches met it again once they instantiated the low-noise stage itself. The chain loop bench passes its transient op with 50 us steps at tt and ff_hot, but at ss_cold it failed with 10, 20, 30, 50 and 200 us. With 100 us the operating point passed in one run, whose bandpass margin then had no 0 dB crossing, and failed in the next, so ss_cold has no figure from it yet. The low-noise circuit alone, and the bandpass and gain circuits together, passed at ss_cold with 20 us. The stage's own loop bench (benches/lna_loop.sp) passes with 5 us and 2 us steps at all three corners and failed with 20 us at ss_cold and 50 us at tt, so it keeps 5 us. The block loop bench keeps 5 us for its first circuit and 2 us after its reset, under which it passed at tt.
+Settings that stand, each seen to pass where named, by `signoff sim` runs of one bench at one corner on the
+schematic:
+
+- the strobe and enable edges as PWL sources with ns breakpoints (all transient benches);
+- the wake and detection benches start with uic from the held state after a 20 us rise of vdd, because their
+  operating point at tt failed with every option tried (the three corners of both ran to the end);
+- pivrel=0.1 in the detection bench;
+- reltol=1e-5 in the transient op of the small-signal benches (settled.inc, loops.sp, lna_loop.sp), with steps of
+  1 us at tt and ff_hot and 2 us at ss_cold in the ac and noise benches (ss_cold failed at 0.5, 1 and 5 us),
+  50 us in both loop benches (lna_loop failed at ff_hot with 5 us, and took 9 minutes at 1 us), and 1 us in the
+  cmrr bench, where 6 of 30 samples at tt still end in nan;
+- the supply bench at ss_cold stopped at 2.05 ms with a timestep too small; its rows are judged at tt and ff_hot
+  only, where it ran.

@@ -25,7 +25,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 | aon | spice/aon.spice | two kit flip-flops synchronising `en`, clamps on `qrs` and `ready` |
 | iref | spice/iref.spice | beta multiplier with rppd, start-up kick, mirrors to every block |
 | pseudores, prbias | spice/pseudores.spice, spice/prbias.spice | series PMOS pseudo-resistor and its gate bias with fast-settle |
-| lna | spice/lna.spice, lna_ota.spice, lna_cmfb.spice | folded-cascode capacitive-feedback stage with CMFB |
+| lna | spice/lna.spice, lna_ota.spice, lna_cmfb.spice | capacitive-feedback stage, 20 pF inputs, folded cascode with a 4/0.5 µm pair, output common mode that follows the summing nodes after release |
 | bpf | spice/bpf.spice, bpf_ota.spice | two-stage Miller bandpass stage referred to vcm |
 | pga | spice/pga.spice, pga_ota.spice | two-stage Miller gain stage, 46 or 40 dB |
 | dac | spice/dac.spice (from spice/dac_gen.py) | 64-segment rhigh ladder, 16:1 selector, 2 pF hold cap |
