@@ -31,7 +31,7 @@ xmsn2 nsn1 nb nsn2 vss sg13_lv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u 
 xmsn3 nsn2 nb vss vss sg13_lv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 
 * trimmed folding sinks driven by the common-mode loop, 50 nA nominal, 0 to 100 nA
-* at ff_hot each still leaks about 16 nA at zero gate voltage, so the nominal current sits well above that
+* the nominal current sits well above the zero-gate leakage that 4u/4u sinks showed at ff_hot (16 nA)
 xmcp foldp cmi vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmcn foldn cmi vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
@@ -69,8 +69,9 @@ xmd1 nb nb nd1 vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.
 xmd2 nd1 nb nd2 vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmd3 nd2 nb vss vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
-* nmos cascode gate, a cascode replica over a triode stack that holds the folding node near 0.15 V at every corner
-* the low folding level lowers the input devices' drains and with them the gate-current balance level
+* nmos cascode gate, a cascode replica over a triode stack that holds the folding node near 0.19 V at every corner
+* the input devices' drains sit there, and a lower level would lower their balance level but leave the sinks
+* out of saturation at ff_hot
 xmpc vbn ib vdda vdda sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmb0 vbn vbn nb1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmb1 nb1 vbn nb2 vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u

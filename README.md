@@ -37,26 +37,27 @@ Design notes and the failures met on the way are in doc/notes/ and doc/failures/
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, never from a layout, and comes from the `signoff run` inside the CI run of 2026-12-25 (`bash .ci/run` on a fresh clone, which calls `make check`); the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
+Every figure below is from the schematic with estimated wire loads, never from a layout, and comes from the `signoff run` inside the CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit a23b5be, which calls `make check`); the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corner | Source | Met |
 |---|---|---|---|---|---|
 | detect_typical | at most 0 errors | 0 | tt | schematic | met |
-| detect | at most 0 errors | 2 (0 at tt and ss_cold) | ff_hot | schematic | no |
-| detect_latency | at most 20 ms | no figure at ff_hot, where no R-wave is detected; 8.2 ms at tt and ss_cold | ff_hot | schematic | no |
-| wake | at most 20 mV | 105.2 mV (6.3 at tt, 6.4 at ss_cold) | ff_hot | schematic | no |
-| gain | 45 to 47 dB | 45.48 dB (45.85 greatest) | ff_hot | schematic | met |
-| band_low | at most 0.5 Hz | 2.28 Hz (0.41 at tt, 0.075 at ss_cold) | ff_hot | schematic | no |
-| band_high | at least 150 Hz | 205 Hz | ss_cold | schematic | met |
-| noise | at most 5 uVrms | 211 uVrms (84.2 at tt, 36.9 at ss_cold) | ff_hot | schematic | no |
-| cmrr | at least 60 dB, every sample | no figure: 2 of 30 samples end in NaN (simulator-nan); the other 28 read at least 72.8 dB | tt, 30 samples | schematic | no |
-| supply_active | at most 4.2 uA | 1.54 uA | tt | schematic | met |
+| detect | at most 0 errors | 0 at all three corners | all | schematic | met |
+| detect_latency | at most 20 ms | 8.20 ms (6.25 at ff_hot, 7.66 at tt) | ss_cold | schematic | met |
+| wake | at most 20 mV | 6.76 mV (4.56 at tt, 3.17 at ss_cold) | ff_hot | schematic | met |
+| gain | 45 to 47 dB | 45.61 dB (45.81 greatest) | ff_hot | schematic | met |
+| band_low | at most 0.5 Hz | 0.066 Hz (0.009 at tt, 0.002 at ss_cold) | ff_hot | schematic | met |
+| band_high | at least 150 Hz | 187 Hz (628 greatest) | ss_cold | schematic | met |
+| noise | at most 5 uVrms | 66.7 uVrms (62.4 at tt, 62.2 at ss_cold) | ff_hot | schematic | no |
+| cmrr | at least 60 dB, every sample | no figure: 6 of 30 samples end in nan (simulator-nan); the other 24 read at least 66.3 dB | tt, 30 samples | schematic | no |
+| supply_active | at most 4.2 uA | 1.18 uA | tt | schematic | met |
 | supply_sleep | at most 50 nA | 63.7 nA | ff_hot | schematic | no |
-| pm_lna | at least 55 deg | 96.1 deg | tt | schematic | met |
-| pm_lna_cm | at least 55 deg | 72.7 deg | ff_hot | schematic | met |
-| pm_bpf | at least 55 deg | 89.9 deg | ss_cold | schematic | met |
-| pm_pga | at least 55 deg | 88.8 deg | ff_hot | schematic | met |
+| pm_lna | at least 55 deg | 97.6 deg | ss_cold | schematic | met |
+| pm_lna_cm | at least 55 deg | 88.5 deg | ff_hot | schematic | met |
+| pm_bpf | at least 55 deg | 96.2 deg | tt | schematic | met |
+| pm_pga | at least 55 deg | 88.7 deg | ff_hot | schematic | met |
 | startup | at most 0 failed starts | 0 | all three | schematic | met |
+| lna: pm_lna_cm | at least 55 deg, extracted | 89.2 deg on the schematic; the stage is not drawn yet | ff_hot | schematic | no |
 | model_gain | at most 0.5 dB | not measured: no model yet |  |  | not measured |
 | qrs_sensitivity (stretch) | at least 99 % | not measured: no model yet |  |  | not measured |
 | thd (stretch) | at most 1 % | not measured: no model yet |  |  | not measured |
@@ -66,9 +67,9 @@ Every figure below is from the schematic with estimated wire loads, never from a
 | flow_slack_slow | at least 0 ns | not measured: no flow yet |  |  | not measured |
 | flow_slack_fast | at least 0 ns | not measured: no flow yet |  |  | not measured |
 
-`signoff run` draws the cmrr mismatch samples at tt only. Runs of the same bench at the other corners by `signoff sim` (schematic, 30 samples each) gave 59.8 dB at worst at ff_hot, below the limit, with 1 sample ending in NaN, and at least 79.5 dB at ss_cold, where 28 of 30 samples end in NaN.
+The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 58.9 uVrms, its gate-current shot noise 19.1, the pseudo-resistors 4.1 and the poly resistors under 0.01 uVrms. The low-noise stage's operating point, its behaviour over mismatch and the three noise attempts are in doc/notes/lna.rst.
 
-The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml detect --corner tt`, schematic) gives one run of high decisions at each R-wave:
+The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml detect --corner tt`, schematic) was made with the first build and has not been drawn again:
 
 ![detection at tt](doc/detect_tt.png)
 
@@ -79,22 +80,25 @@ The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml de
 
 ```
 make demo     # detection record at tt, plot in doc/detect_tt.png
-make check    # builds everything, runs the Python tests, then signoff run signoff/sukfe.toml
+make check    # builds everything, runs the Python tests, then signoff run on signoff/sukfe.toml and signoff/lna.toml
 ```
 
-`make check` ends with the verdict of `signoff run`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met with its figure and reason, and every part not yet built.
+`make check` ends with the verdict of the last `signoff run`, and stops at the first configuration whose verdict is SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met with its figure and reason, and every part not yet built.
 
 ## Run times
 
-The CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of main with an empty HOME) took 2661 s wall and 11820 s user CPU on the 8-core machine, almost all of it in `signoff run`, which runs up to eight one-thread ngspice runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's ngspice run at tt inside that CI run, where every run had one busy core of its own and its wall time stands for its CPU time; the CPU time of the same deck run alone by `signoff sim signoff/sukfe.toml BENCH --corner tt` is given where it was measured.
+The CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit a23b5be with an empty HOME) took 2223 s wall and 10,330 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread ngspice runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's ngspice run at tt inside that CI run, from the times of its deck and log files; every run had a busy core of its own.
 
-| Bench | Runs at tt | ngspice wall time at tt in the CI run | User CPU alone (`signoff sim`, tt) |
+| Bench | Runs at tt | ngspice wall time at tt in the CI run | Budget at tt |
 |---|---|---|---|
-| detect | 1 | 2480 s | 1820 s |
-| wake | 1 | 574 s | 388 s |
-| ac | 1 | 32 s | 19 s |
-| noise | 1 | 29 s | 20 s |
-| cmrr | 30 mismatch samples | 838 s in all | 677 s in all |
-| supply | 1 | 762 s | not measured alone |
-| loops | 1 | 60 s | 47 s |
-| startup | 1 | 3 s | 3 s |
+| detect | 1 | 2142 s | 500 s |
+| wake | 1 | 522 s | 150 s |
+| ac | 1 | 29 s | 30 s |
+| noise | 1 | 30 s | 30 s |
+| cmrr | 30 mismatch samples | 863 s in all | 300 s |
+| supply | 1 | 599 s | 120 s |
+| loops | 1 | 65 s | 60 s |
+| startup | 1 | 2 s | 10 s |
+| lna_loop (signoff/lna.toml) | 1 | 16 s | |
+
+The detection, wake, cmrr and supply benches are over their budgets, which stands in signoff/pending as ci-budget.
