@@ -47,8 +47,9 @@ below the tail, which is where the summing nodes are. The folding level is held 
 over a four-high triode stack. A lower level lowers the pair's balance level, but at 0.15 V the sinks were at the
 edge of saturation at ff_hot and the loop gain fell (doc/failures/lna-folding-level.rst).
 
-The input pair is small and short for three reasons. Its gross gate current at the balance level is about
-1 pA at tt and 3 pA at ff_hot, against 18 and 56 pA for the 80/1 µm pair of the first build. A short channel
+The input pair is small and short for three reasons. Its gross gate current at the operating point is about
+1 pA at tt and 3 pA at ff_hot, against 18 and 56 pA for the 80/1 µm pair of the first build (lna_op, schematic,
+table below). A short channel
 keeps the channel part of the tunnelling small, which keeps the balance level within the headroom. And 50 nA
 keeps the pair in weak inversion at a low Vsg. The price is flicker noise (Noise, below).
 
@@ -58,8 +59,9 @@ lna_cmfb
 Two PMOS pairs of the input devices' size compare each output with vref at 25 nA per device, and the vref-side
 drains meet in the cmo diode, which the trimmed sinks copy 1:1. vref is the settling level while fs is high and
 cms after the release, through two transmission gates. The settling level is a PMOS of 0.3/0.5 µm over an NMOS
-diode of 1/4 µm at 25 nA. It gives 0.64 V at ss_cold, 0.51 V at tt and 0.34 V at ff_hot, against balance
-levels of 0.68, 0.55 and 0.39 V for one input device over the folding level, so the summing nodes are released
+diode of 1/4 µm at 25 nA. It gives 0.64 V at ss_cold, 0.51 V at tt and 0.34 V at ff_hot (summing nodes at release
+in lna_tran, schematic), against balance levels of 0.68, 0.55 and 0.39 V found by sweeping the gate of one input
+device at 50 nA with its drain at the folding level (single-device dc sweeps at each corner, schematic), so the summing nodes are released
 within 55 mV of their balance and below it at ss_cold, where the headroom is least.
 
 Ports
