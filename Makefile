@@ -3,7 +3,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
 CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
-.PHONY: all rtl cases netlists test check demo clean
+.PHONY: all rtl cases netlists test check demo crossings clean
 
 all: netlists rtl cases
 
@@ -50,6 +50,14 @@ demo: all
 	signoff sim $(CONFIG) detect --corner tt
 	PYTHONPATH=python $(PYTHON) -m sukfe.plot build/signoff/sukfe.sim.detect/spec/detect/tt/detect.dat \
 	  tests/cases/ecg.inc doc/detect_tt.png
+
+# crossings of the supply, temperature and passive ranges, run by hand and never in CI
+CROSSINGS := benches/blocks/crossings.toml
+CROSSING_CORNERS := ss_cold,ff_hot_1v08,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := startup ac loops lna_op lna_ac bpf_ac pga_ac comp_kick dac_tran
+
+crossings: all
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 2
 
 clean:
 	rm -rf build
