@@ -3,7 +3,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
 CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
-.PHONY: all rtl cases netlists test check demo crossings clean
+.PHONY: all rtl cases netlists test check demo crossings trace clean
 
 all: netlists rtl cases
 
@@ -58,6 +58,13 @@ CROSSING_BENCHES := startup ac loops lna_op lna_ac bpf_ac pga_ac comp_kick dac_t
 
 crossings: all
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 2
+
+# preload for ngspice that reports far-off newton iterates and the first nan, by hand only
+trace: build/trace/libosdi_trace.so
+
+build/trace/libosdi_trace.so: tools/osdi_trace.c
+	mkdir -p $(@D)
+	gcc -O2 -Wall -shared -fPIC -o $@ $< -ldl -lm
 
 clean:
 	rm -rf build

@@ -5,9 +5,6 @@ detection of a synthetic ECG from power-down
 .include wakeup.inc
 .include ../tests/cases/ecg.inc
 
-* pivrel=0.1: with the default the ss_cold run stopped at the fifth clock edge (157.6 us) with nan in
-* every node; see doc/failures/simulator-nan.rst
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 pivrel=0.1
 .tran 10u 0.6 0 50u uic
 .control
 set num_threads=1

@@ -5,7 +5,6 @@ wake-up from power-down with the electrode offset and no ECG
 .include wakeup.inc
 vecg ecgp ecgn 0
 
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 .tran 10u 50.1m 0 20u uic
 .control
 set num_threads=1

@@ -1,5 +1,9 @@
 .include ../spice/sukfe.spice
 
+* transient settings shared by the wake, detection and supply benches
+* chgtol stays at its default: 1e-16 tripled the time points and moved aout by under 0.04 mV
+.option method=gear reltol=1e-4 trtol=1 pivrel=0.1
+
 * supplies, the system vcm buffer through 1 kohm
 * vdd rises in 20 us with en low, and the run starts from the held state below without an operating point:
 * the operating point of the powered-down chain has no well-defined solution and ends in nan at some corners

@@ -1,39 +1,63 @@
 NaN in the transient solution
 =============================
 
-Several runs stop with "Timestep too small" or "Transient op failed", and with ngdebug every node reads NaN. It has been seen
+Some runs stop with "Timestep too small" or "Transient op failed", and every node then reads NaN. It has been
+seen at strobe and clock edges of the wake and detection benches, at the enable of the bias at ss_cold, in the
+transient op of the small-signal benches, and in 6 of the 30 cmrr samples at tt.
 
-- at a strobe edge of the wake and detection benches (strobe-timestep.rst),
-- at the fifth clk32k rising edge (157.6 us) of the detection bench at ss_cold,
-- in the transient op of the small-signal benches: with 50 us steps at tt, with 1 us steps at ss_cold, and in about one mismatch sample in 30 of the cmrr bench at tt.
+Cause
+-----
 
-What was run, on copies of the failing decks with the signoff models:
+The kit's MOS model is PSP 103 compiled for ngspice's OSDI interface, and it carries no voltage limiting. The
+built-in SPICE models clip the change of each junction and gate voltage from one Newton iteration to the next;
+this one does not, so a Newton step taken from a poor starting point, or across an edge with too long a time
+step, can put nodes hundreds of volts away. PSP evaluated there takes the logarithm of a negative number and
+returns NaN. ngspice rejects the step and retries with a shorter one, but it starts the retry from the failed
+iterate, so once a NaN is in the solution every retry returns NaN until the step falls below its minimum. A run
+that swings wide without hitting the NaN recovers, which is why the failure looks chaotic: it depends on where
+the iterates land, not on the circuit's behaviour.
 
-- The ss_cold detection deck stopped at the same 157.59 us every time, with the default itl4 and with itl4=100, so the failure is deterministic for a given deck and more Newton iterations do not clear it; the NaN, once in the solution, stays.
-- The same deck passed 1 ms with trapezoidal integration, with reltol=1e-3, with gmin=1e-15, with pivtol=1e-25 and with pivrel=0.1; it failed with trtol=7 and with KLU (whose operating point failed instead).
-- The ss_cold ac deck passed its transient op with 2 us steps and failed with 0.5 us and 1 us, with gear, with pivrel=0.1 and with Newton, gmin and source stepping first.
-- For one cmrr sample, changing the step, the ramp or the flags moved the failure to another sample; a plain transient of the failing sample from the same supply ramp ran clean.
-- Removing the comparator, the ladder, or the header from a failing case did not give a consistent answer: some cuts passed, some failed at another time point.
+Evidence
+--------
 
-So the failure depends on the step history in a chaotic way and on no single change to the circuit found so far; its source (a device model evaluated at a Newton overshoot, most likely, since the kit's PSP and r3_cmc models carry no voltage limiting) is not known. Each bench therefore keeps settings under which its corners were seen to pass where such settings were found (not for the cmrr samples), the runs are repeatable because ngspice is deterministic for one deck on one machine, and a new failure after any change to a deck is to be met the same way and added here. This is a workaround, not a fix, and stays on the pending list as simulator-nan.
+tools/osdi_trace.c is preloaded into ngspice and checks every OSDI evaluation. It reports each Newton pass whose
+terminal voltages leave a bound (3 V by default), with the device and terminal that carried the largest value,
+and with TRACE_TRAP set it stops the program at the first invalid floating-point operation so that gdb shows the
+model function. Runs of copies of the signoff decks, schematic:
 
-A later search on the chain with the 20 pF low-noise stage narrowed it down without finding the device. A plain
-transient of the settled chain with every source ramped over 100 us stopped at 43.86 us at tt with "trouble with
-node vdda", at the same time point under gear, trap, reltol 1e-3, pivrel=0.1, gmin=1e-15 and itl4=100, and
-passed at reltol 1e-5. No node moved fast before the failure, and removing the comparator, the ladder or the
-low-noise stage each let it pass. The kit's rppd and rhigh resistors print vmax warnings in these runs, but
-replacing all of them with ideal resistors did not clear the failure.
+- cmrr, tt, mismatch sample 6 (the smallest deck found that fails; a copy of the signoff deck of that sample):
+  in the first solve of the transient op the iterates reach 67 V in the low-noise OTA, then 500 V, 1.4e4 V and
+  5.2e8 V in the bandpass OTA, and the next pass is NaN. The trap stops in the PSP model's eval function, in
+  log() of -45.6, for a DAC selector device whose bulk (vdda) stood at 1282 V in that iterate. No later pass of
+  the run is free of NaN (35,439 passes).
+- cmrr, tt, sample 1, which passes: the same first solve swings to tens of volts in 68 passes, hits no NaN and
+  recovers. The trap stops in the same log() with -52.4, so the invalid operation happens there too, but the
+  tracer finds no NaN in any pass of the solution.
+- The trace is the same with the comparator's .ic lines removed, and with them written as .nodeset. With
+  `optran 1 0 0`, `1 0 1` and `1 1 1` (the first Newton solve skipped, source and gmin stepping added) the
+  first wide iterates move to other nodes and the run still ends in NaN.
+- Detection deck at ss_cold with reltol=1e-3 in place of 1e-4: at each clk32k edge the internal nodes of the aon
+  flip-flops (kit cells) swing to 38 V in the first iterations and recover; at 191.3 us, the clock edge that
+  enables the bias, the low-noise common-mode control and OTA reach 312 V, 5e4 V and 3.5e8 V, then NaN, and
+  the run stops with "timestep too small".
 
-Settings that stand, each seen to pass where named, by `signoff sim` runs of one bench at one corner on the
-schematic:
+Neither the model nor the simulator can be changed in the project, so the cause stays open as simulator-nan in
+signoff/pending, with the cmrr sample 6 deck named.
 
-- the strobe and enable edges as PWL sources with ns breakpoints (all transient benches);
-- the wake and detection benches start with uic from the held state after a 20 us rise of vdd, because their
-  operating point at tt failed with every option tried (the three corners of both ran to the end);
-- pivrel=0.1 in the detection bench;
-- reltol=1e-5 in the transient op of the small-signal benches (settled.inc, loops.sp, lna_loop.sp), with steps of
-  1 us at tt and ff_hot and 2 us at ss_cold in the ac and noise benches (ss_cold failed at 0.5, 1 and 5 us),
-  50 us in both loop benches (lna_loop failed at ff_hot with 5 us, and took 9 minutes at 1 us), and 1 us in the
-  cmrr bench, where 6 of 30 samples at tt still end in nan;
-- the supply bench at ss_cold stopped at 2.05 ms with a timestep too small; its rows are judged at tt and ff_hot
-  only, where it ran.
+Guards that stand
+-----------------
+
+Each keeps the Newton iterates near the solution. None changes the circuit or a figure, as the comparisons in
+doc/notes/run-time.rst show.
+
+- The strobe and enable edges are PWL sources with a breakpoint every 1 ns across each edge and every 2 ns for
+  100 ns after it (python/sukfe/strobe.py), so the latch regenerates in ns steps. Without them the detection
+  deck stopped at the second rising strobe edge at tt and at 7.04 ms at ff_hot.
+- The wake and detection benches start with uic from the held state after a 20 us rise of vdd, because their
+  operating point from nothing diverged at every corner tried.
+- reltol stays at 1e-4 in the wake, detection and supply transients: at 1e-3 the detection deck stopped at
+  191.3 us at ss_cold.
+- pivrel=0.1 in the detection bench.
+- reltol=1e-5 in the transient op of the small-signal benches (settled.inc, loops.sp, lna_loop.sp), with steps
+  of 1 us at tt and ff_hot and 2 us at ss_cold in the ac and noise benches, 50 us in both loop benches, and 1 us
+  in the cmrr bench.

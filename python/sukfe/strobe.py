@@ -20,13 +20,17 @@ def edge(start, low, high, fine, hold):
     return result
 
 
-def points(duration, start=0.2e-3, fine=1e-9, hold=100e-9):
-    """Corner points of the strobe, each edge as in `edge`."""
+def points(duration, start=0.2e-3, fine=1e-9, rise_hold=40e-9, fall_hold=0.0):
+    """Corner points of the strobe, each edge as in `edge`.
+
+    The latch regenerates after the rising edge, so only that edge keeps fine points after it; the falling edge
+    only precharges.
+    """
     result = [(0.0, 0.0)]
     rise = start
     while rise <= duration:
-        result += edge(rise, 0.0, 1.0, fine, hold)
-        result += edge(rise + EDGE + WIDTH, 1.0, 0.0, fine, hold)
+        result += edge(rise, 0.0, 1.0, fine, rise_hold)
+        result += edge(rise + EDGE + WIDTH, 1.0, 0.0, fine, fall_hold)
         rise += PERIOD
     return result
 
