@@ -103,7 +103,7 @@ simulated to check the leakage that its notes report. The plan was changed where
      - The pseudo-resistor gate follows a fixed voltage, so its resistance follows temperature and the bandpass corner spreads twentyfold.
      - serious
      - prbias from a PTAT replica.
-     - Not built. Listed as ``prbias-ptat`` in signoff/pending. band_low is met at every corner by the ac bench of the new stage, at 0.07 Hz worst (ff_hot), but the bandpass corner has not been brought into its window.
+     - Not in the design. Listed as ``prbias-ptat`` in signoff/pending. band_low is met at every corner by the ac bench of the new stage, at 0.07 Hz worst (ff_hot). A first PTAT replica held the bandpass pseudo-resistor within 2.76 times over the corners, but the chain's ac bench then read 36.9 dB at ss_cold from its 10 ms operating point, so it was not taken in.
    * - T3
      - The loop bench measured a hand copy of the low-noise stage, so a change to the stage or its layout was never measured.
      - serious
@@ -112,13 +112,13 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - T4
      - ngspice ends some runs in nan depending on the step history, and each bench keeps whichever settings passed.
      - serious
-     - Not mended at its cause. The small-signal benches run their transient op at reltol 1e-5, and the wake and detection benches start with uic from the held state, which removed the failures seen at tt; the cmrr samples are not yet checked.
-     - Listed as ``simulator-nan`` in signoff/pending.
+     - Cause found and outside the project: the kit's PSP model has no voltage limiting, Newton iterates reach hundreds of volts, the model returns NaN, and ngspice never clears a NaN iterate (doc/failures/simulator-nan.rst, traced with tools/osdi_trace.c). The guards that stand are listed there; the long transients now share one set of settings in benches/wakeup.inc.
+     - Listed as ``simulator-nan`` in signoff/pending with the failing cmrr sample named.
    * - T5
      - The first CI took 11,820 s of CPU, the detection bench alone 1,820 s, with trtol=1 and reltol=1e-4 in every transient.
      - serious
      - CPU budget per bench; tolerances chosen against a tighter run.
-     - Not built. Listed as ``ci-budget`` in signoff/pending; the README's run-time table comes from the CI run.
+     - chgtol back to its default and fine strobe points only where the latch regenerates, each checked against the tighter run (doc/notes/run-time.rst): the detection run at tt fell from 403,843 to 169,693 points with the same 307 decisions and aout within 0.05 mV. Detection and wake remain over their budgets, listed as ``ci-budget`` in signoff/pending; the README's run-time table comes from the CI run.
    * - T6
      - The supply bench stopped the clock before its active window, so the aon flip-flops' clocked current was left out.
      - moderate
