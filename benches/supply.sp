@@ -1,19 +1,27 @@
 supply current asleep and awake, from vdd and vcm
-.param t_en=2m lna_cm={vdd-0.54}
-* the clock stops 4.3 ms after enable, once seq has gated it off, so the active figure leaves out the aon flip-flops it would still toggle
-.param clk_pulses=210
+* asleep: the last 16 clock periods before enable, about 1.5 ms after the strobe's first edge has settled
+* awake: one whole strobe period from 4.3 ms after enable, once seq has gated its own clock off, because the
+* comparator draws differently in the two strobe phases; clk32k runs from the start and stops after the first
+* 33 periods of that window, so the active figure holds the aon flip-flops without a clock through the whole window
+.param t_en=2m lna_cm={vdd-0.54} period=30.518u strobe_period={1/512}
+.param asleep_from={t_en - 16 * period} awake_from={t_en + 4.3m} awake_to={awake_from + strobe_period}
+.param clk_pulses={ceil((awake_from - 5u) / period) + 33}
+.csparam t_en={t_en}
+.csparam asleep_from={asleep_from}
+.csparam awake_from={awake_from}
+.csparam awake_to={awake_to}
 .include wakeup.inc
 vecg ecgp ecgn 0
 
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
-.tran 10u 22m 0 20u
+.option method=gear reltol=1e-4
+.tran 10u {awake_to + 2u} 0 20u uic
 .control
 set num_threads=1
 save i(vsupply) i(vcm_source)
 run
 let drawn = abs(i(vsupply)) + abs(i(vcm_source))
-meas tran asleep avg drawn from=1m to=2m
-meas tran awake avg drawn from=18m to=22m
+meas tran asleep avg drawn from=$&asleep_from to=$&t_en
+meas tran awake avg drawn from=$&awake_from to=$&awake_to
 let sleep_na = 1e9 * asleep
 let active_ua = 1e6 * awake
 print sleep_na active_ua

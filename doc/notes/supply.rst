@@ -1,0 +1,96 @@
+Supply header and always-on logic
+=================================
+
+hdr is one sg13_lv PMOS of 10 um by 0.5 um in two fingers from vdd to vdda. Its gate is ``hdr_b``, which aon drives
+high while ``en`` is low, so vdda is switched off and falls to where the header's leakage balances the leakage
+behind it (3 mV at ff_hot, 12 mV at tt in the sleep bench).
+
+aon sits on vdd and is built from its own transistors. It holds the header drive, a synchroniser of two
+rising-edge flip-flops that clears while ``en`` is low and releases ``rst_n`` on the second rising ``clk32k``
+edge after ``en`` rises, and the clamps that hold ``qrs`` and ``ready`` low until then. The flip-flops are the
+master-slave with clocked feedback of the kit's sg13g2_dfrbp, with one pair of clock phases for both. Every PMOS
+is 0.3/1 um and every NMOS 0.15/0.13 um, and each pull-down that holds off the supply while powered down is a
+stack of two.
+
+=========  =========  ============================================================
+Port       Direction  Function
+=========  =========  ============================================================
+vdd, vss   supply     always on
+en         in         enable pin, clears the synchroniser while low
+clk32k     in         clock pin, runs while powered down
+dec        in         comparator decision from the vdda domain
+ready_seq  in         ``ready`` of seq, buffered on vdda
+qrs        out        ``dec`` and ``ready_seq`` gated by ``rst_n``
+ready      out        ``ready_seq`` gated by ``rst_n``
+rst_n      out        reset of seq, low until the second clock edge after ``en``
+hdr_b      out        header gate, the inverse of ``en``
+=========  =========  ============================================================
+
+Powered-down current
+--------------------
+
+The sleep bench (``benches/blocks/sleep.sp``, run with ``signoff sim benches/blocks/sleep.toml sleep --corner C``)
+holds a copy of the top level with a zero-volt source on every supply pin and on each block that vcm reaches. It
+starts from the power-down state of the supply bench, runs the clock throughout, and averages over the asleep
+window of the supply bench (the 16 clock periods before 2 ms), so its total is the supply bench's asleep figure.
+Figures in nA, schematic:
+
+================================  =======  ======  =======
+Share                             ff_hot   tt      budget
+================================  =======  ======  =======
+aon (from vdd)                    5.38     1.49    15
+header (from vdd into vdda)       1.34     0.04    15
+vcm                               1.00     0.24    5
+total, as judged                  7.79     1.86    50
+================================  =======  ======  =======
+
+The header current is its subthreshold leakage, flat in vdda down to about 0.1 V of drop, and the 0.05 nA of
+gate current that enters vdda at ff_hot is supplied by the aon inverter and counted there. Behind the header at
+ff_hot the ladder takes 0.59 nA, the gain stage 0.31, the bandpass stage 0.21, the comparator 0.18 and iref 0.11.
+At tt the low-noise stage returns 1.50 nA into vdda and the ladder sinks 1.43 nA, so little flows through the
+header. vcm is drawn by the bandpass and gain stages (0.52 and 0.48 nA at ff_hot), and its decoupling capacitor
+draws nothing. The digital and electrode pins draw 0.74 nA at ff_hot, outside the judged figure.
+
+The first build read 63.5 nA at ff_hot on this bench, 61.2 nA of it in an aon of kit cells, which is recorded in
+doc/failures/sleep-current.rst with the choice of devices that followed.
+
+Supply bench
+------------
+
+``benches/supply.sp`` starts from the power-down state of ``benches/wakeup.inc`` and raises ``en`` at 2 ms. The
+asleep figure is the average of the vdd and vcm currents over the 16 clock periods before that, after a rise that begins
+with the strobe's first edge at 0.2 ms has settled (at tt the current falls from 6.7 nA at 0.4 ms to 1.9 nA at
+1 ms in the tighter run below). The active
+figure is the average over one whole strobe period from 4.3 ms after ``en``, when seq has gated its own clock.
+The comparator draws differently in the two strobe phases, so a 1 ms window moved the figure by up to 3.4 %
+at ff_hot. ``clk32k`` runs from the start and stops after the first 33 periods of that window, so the active
+figure holds the aon flip-flops without a clock through the whole window.
+
+The settings were chosen against a tighter run, the same deck with chgtol=1e-16 and trtol=1 added and run to
+10 ms (its active figure over the same strobe period integrated from its saved waveform). All figures from
+``signoff sim signoff/sukfe.toml supply --corner C``, schematic:
+
+==========  ===============  =============  ===============  =============  ========
+Corner      asleep (nA)      tighter run    active (uA)      tighter run    CPU (s)
+==========  ===============  =============  ===============  =============  ========
+tt          1.867            1.865          1.178            1.174          412
+ff_hot      7.80             7.79           2.706            2.697          423
+ss_cold     no figure        not run        no figure        not run        97
+==========  ===============  =============  ===============  =============  ========
+
+Both figures stay within 0.4 % of the tighter run. With reltol 1e-3 the run at tt stopped with a timestep too
+small 0.1 ms after ``en``, and the sleep bench cut to 0.4 ms at tt (runs not committed) gave 2.46 nA with reltol
+1e-3, chgtol=1e-16 and trtol=1 against 4.12 nA with the tighter settings, so reltol 1e-4 with the default
+truncation and charge tolerances stands. The bench is still about 3.4 times over
+its 120 s at tt. In that cut run about 150 time points fell in each clock period
+at these settings and 55 to 75 at reltol 1e-3, most of them in the step ramps that restart at the corners of each
+pulse, and the clock must run through the 126 periods of wake-up, so the timeline holds about 240 periods.
+
+The run at ss_cold stops with a timestep too small at 2.00394 ms, the first falling ``clk32k`` edge after
+``en`` (3.9 us after it), with the header fully on and vdda at 1.08 V, and the same under pivrel=0.1 and
+trtol=1 alone. With ``set ngdebug`` and every node saved from 1.995 ms, no stored node moves fast before the
+failing step except the clock path (``clk32k`` and the aon clock phases), the node named in the warnings is vcm
+with NaN, and the last stored point has only aon's floating clock-inverter stack node at −84 mV and the gain
+stage's pseudo-resistor middle nodes at 1.16 V outside the rails. It is the failure of
+doc/failures/simulator-nan.rst. The same deck with chgtol=1e-16 and trtol=1 ran past 2.1 ms, at about three
+times the CPU time per simulated ms.
