@@ -70,27 +70,29 @@ The settings were chosen against a tighter run, the same deck with chgtol=1e-16 
 10 ms (its active figure over the same strobe period integrated from its saved waveform). All figures from
 ``signoff sim signoff/sukfe.toml supply --corner C``, schematic:
 
-==========  ===============  =============  ===============  =============  ========
-Corner      asleep (nA)      tighter run    active (uA)      tighter run    CPU (s)
-==========  ===============  =============  ===============  =============  ========
-tt          1.867            1.865          1.178            1.174          412
-ff_hot      7.80             7.79           2.706            2.697          423
-ss_cold     no figure        not run        no figure        not run        96
-==========  ===============  =============  ===============  =============  ========
+==========  ===========  ===========  ===========  ===========  ========
+Corner      asleep (nA)  tighter run  active (uA)  tighter run  CPU (s)
+==========  ===========  ===========  ===========  ===========  ========
+tt          1.867        1.865        1.178        1.174        341
+ss_cold     1.253        not run      0.790        not run      305
+ff_hot      7.80         7.79         2.706        2.697        497
+==========  ===========  ===========  ===========  ===========  ========
 
-Both figures stay within 0.4 % of the tighter run. With reltol 1e-3 the run at tt stopped with a timestep too
-small 0.1 ms after ``en``, and the sleep bench cut to 0.4 ms at tt (runs not committed) gave 2.46 nA with reltol
-1e-3, chgtol=1e-16 and trtol=1 against 4.12 nA with the tighter settings, so reltol 1e-4 with the default
-truncation and charge tolerances stands. The bench is still about 3.4 times over
-its 120 s at tt. In that cut run about 150 time points fell in each clock period
-at these settings and 55 to 75 at reltol 1e-3, most of them in the step ramps that restart at the corners of each
-pulse, and the clock must run through the 126 periods of wake-up, so the timeline holds about 240 periods.
+Both figures stay within 0.4 % of the tighter run. The CPU times vary with the load on the machine (412 s and
+423 s at tt and ff_hot in an earlier run with a 10 us print step). With reltol 1e-3 the run at tt stopped with a
+timestep too small 0.1 ms after ``en``, and the sleep bench cut to 0.4 ms at tt (runs not committed) gave 2.46 nA
+with reltol 1e-3, chgtol=1e-16 and trtol=1 against 4.12 nA with the tighter settings, so reltol 1e-4 with the
+default truncation and charge tolerances stands. The bench is still about three times over its 120 s at tt. In
+the cut run about 150 time points fell in each clock period at these settings and 55 to 75 at reltol 1e-3, most
+of them in the step ramps that restart at the corners of each pulse, and the clock must run through the 126
+periods of wake-up, so the timeline holds about 240 periods.
 
-The run at ss_cold stops with a timestep too small at 2.00394 ms, the first falling ``clk32k`` edge after
-``en`` (3.9 us after it), with the header fully on and vdda at 1.08 V, and the same under pivrel=0.1 and
-trtol=1 alone. With ``set ngdebug`` and every node saved from 1.995 ms, no stored node moves fast before the
-failing step except the clock path (``clk32k`` and the aon clock phases), the node named in the warnings is vcm
-with NaN, and the last stored point has only aon's floating clock-inverter stack node at −84 mV and the gain
-stage's pseudo-resistor middle nodes at 1.16 V outside the rails. It is the failure of
-doc/failures/simulator-nan.rst. The same deck with chgtol=1e-16 and trtol=1 ran past 2.1 ms, at about three
-times the CPU time per simulated ms.
+With a 10 us print step the run at ss_cold stopped with a timestep too small at 2.00394 ms, the first falling
+``clk32k`` edge after ``en`` (3.9 us after it), with the header fully on and vdda at 1.08 V, and the same under
+pivrel=0.1 and under trtol=1 alone. With ``set ngdebug`` and every node saved from 1.995 ms, no stored node moved
+fast before the failing step except the clock path (``clk32k`` and the aon clock phases), the node named in the
+warnings was vcm with NaN, and at the last stored point only aon's floating clock-inverter stack node (−84 mV) and
+the gain stage's pseudo-resistor middle nodes (1.16 V) were outside the rails. It is the failure of
+doc/failures/simulator-nan.rst. The same deck with chgtol=1e-16 and trtol=1 ran past 2.1 ms. The bench now uses a
+1 us print step, which sets only the first step and with it the step history, and runs at all three corners;
+tt and ff_hot gave the same figures as with 10 us to five digits.
