@@ -13,7 +13,6 @@ supply current asleep and awake, from vdd and vcm
 .include wakeup.inc
 vecg ecgp ecgn 0
 
-.option method=gear reltol=1e-4
 * the first step follows the 1 us print step, because from 10 us the run at ss_cold ended in nan at the first
 * falling clock edge after enable
 .tran 1u {awake_to + 2u} 0 20u uic
