@@ -122,8 +122,8 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - T6
      - The supply bench stopped the clock before its active window, so the aon flip-flops' clocked current was left out.
      - moderate
-     - The clock runs for 1 ms inside the active window.
-     - Not built. Listed as ``supply-clock`` in signoff/pending.
+     - The clock runs for 33 periods inside the active window, which is one whole strobe period.
+     - benches/supply.sp (supply_active, supply_sleep); doc/notes/supply.rst.
    * - T7
      - Drains at the gate level leave the pseudo-resistors to carry the whole gate current, which puts the stage's corner near 10 Hz.
      - serious
@@ -142,8 +142,8 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - T10
      - A clock through the whole active window of the supply bench would cost thirteen times its budget.
      - serious
-     - The clock runs for 1 ms.
-     - Not built. Listed as ``supply-clock`` in signoff/pending.
+     - The clock runs for 33 periods of the active window.
+     - benches/supply.sp; its time at tt is in the README's run-time table.
    * - T11
      - The CMFB loop did not pass through fbp and fbn, so a break there could not measure it.
      - serious
@@ -164,3 +164,8 @@ simulated to check the leakage that its notes report. The plan was changed where
      - moderate
      - The Miller bias follows the beta-multiplier current.
      - Not built. Listed as ``bpf-upper-corner`` in signoff/pending.
+   * - B1
+     - The plan built aon from two kit flip-flops (sg13g2_dfrbp_1). At ff_hot each leaks 12.3 to 13.3 nA when static and the pair drew 61.2 nA with the clock running, against the 15 nA share of aon, so supply_sleep read 63.75 nA against 50.
+     - serious
+     - aon is built from its own transistors with the same master-slave structure: 0.3/1 µm PMOS, 0.15/0.13 µm NMOS, and a stack of two in every pull-down that holds off the supply. The kit cell's model stands in for it in the logic tests.
+     - benches/blocks/sleep.sp (share of each block), supply_sleep at ff_hot; doc/failures/sleep-current.rst.
