@@ -79,8 +79,10 @@ The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml de
 `signoff` is a required tool: it is installed on the machine and is the project's sign-off. The kit must be in `$PDK_ROOT/ihp-sg13g2`.
 
 ```
-make demo     # detection record at tt, plot in doc/detect_tt.png
-make check    # builds everything, runs the Python tests, then signoff run on signoff/sukfe.toml and signoff/lna.toml
+make demo       # detection record at tt, plot in doc/detect_tt.png
+make check      # builds everything, runs the Python tests, then signoff run on signoff/sukfe.toml and signoff/lna.toml
+make crossings  # shortest bench of each block at the crossing corners, by hand; figures in doc/crossings.rst
+make trace      # ngspice preload that reports far-off Newton iterates and the first nan (doc/failures/simulator-nan.rst)
 ```
 
 `make check` ends with the verdict of the last `signoff run`, and stops at the first configuration whose verdict is SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met with its figure and reason, and every part not yet built.
