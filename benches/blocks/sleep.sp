@@ -6,7 +6,8 @@ powered-down current by block, with the clock running
 .csparam t_sleep={t_sleep}
 .include ../../spice/sukfe.spice
 
-* the top level and chain again, with a zero-volt probe on every supply pin and on every block that vcm reaches
+* the top level and chain again, with a zero-volt probe on every supply pin and on every block that vcm reaches;
+* a change to spice/sukfe.spice must be carried into this copy by hand
 .subckt sukfe_probed vdd vss elp eln vcm en clk32k strobe gain thr0 thr1 thr2 thr3 qrs ready aout
 vaon vdd vdd_aon 0
 xaon vdd_aon vss en clk32k dec ready_seq qrs ready rst_n hdr_b aon
