@@ -167,5 +167,5 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - B1
      - The plan built aon from two kit flip-flops (sg13g2_dfrbp_1). At ff_hot each leaks 12.3 to 13.3 nA when static and the pair drew 61.2 nA with the clock running, against the 15 nA share of aon, so supply_sleep read 63.75 nA against 50.
      - serious
-     - aon is built from its own transistors with the same master-slave structure: 0.3/1 µm PMOS, 0.15/0.13 µm NMOS, and a stack of two in every pull-down that holds off the supply. The kit cell's model stands in for it in the logic tests.
-     - benches/blocks/sleep.sp (share of each block), supply_sleep at ff_hot; doc/failures/sleep-current.rst.
+     - An aon of its own transistors (0.3/1 µm PMOS, 0.15/0.13 µm NMOS, a stack of two in every pull-down that holds off the supply) read 7.80 nA, but the detection and wake benches then ended in NaN at clock edges, so aon stays on kit cells for now.
+     - benches/blocks/sleep.sp (share of each block), supply_sleep at ff_hot; doc/failures/sleep-current.rst. Listed as ``sukfe:spec:supply_sleep`` in signoff/pending.

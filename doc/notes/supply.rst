@@ -5,12 +5,9 @@ hdr is one sg13_lv PMOS of 10 um by 0.5 um in two fingers from vdd to vdda. Its 
 high while ``en`` is low, so vdda is switched off and falls to where the header's leakage balances the leakage
 behind it (3 mV at ff_hot, 12 mV at tt in the sleep bench).
 
-aon sits on vdd and is built from its own transistors. It holds the header drive, a synchroniser of two
-rising-edge flip-flops that clears while ``en`` is low and releases ``rst_n`` on the second rising ``clk32k``
-edge after ``en`` rises, and the clamps that hold ``qrs`` and ``ready`` low until then. The flip-flops are the
-master-slave with clocked feedback of the kit's sg13g2_dfrbp, with one pair of clock phases for both. Every PMOS
-is 0.3/1 um and every NMOS 0.15/0.13 um, and each pull-down that holds off the supply while powered down is a
-stack of two.
+aon sits on vdd and is built from kit cells. It holds the header drive (sg13g2_inv_1), a synchroniser of two
+sg13g2_dfrbp_1 that clears while ``en`` is low and releases ``rst_n`` on the second rising ``clk32k`` edge after
+``en`` rises, and the and gates that hold ``qrs`` and ``ready`` low until then.
 
 =========  =========  ============================================================
 Port       Direction  Function
@@ -32,27 +29,19 @@ Powered-down current
 The sleep bench (``benches/blocks/sleep.sp``, run with ``signoff sim benches/blocks/sleep.toml sleep --corner C``)
 holds a copy of the top level with a zero-volt source on every supply pin and on each block that vcm reaches. It
 starts from the power-down state of the supply bench, runs the clock throughout, and averages over the asleep
-window of the supply bench (the 16 clock periods before 2 ms) under chgtol=1e-16 and trtol=1. Its total
-matches the supply bench's asleep figure to 0.2 %. Figures in nA, schematic:
+window of the supply bench (the 16 clock periods before 2 ms) under chgtol=1e-16 and trtol=1. At ff_hot it read
+63.5 nA in all, of which aon took 61.2 nA, the header 1.34 nA and vcm 0.92 nA, against shares of 15, 15 and
+5 nA (schematic). aon alone is over, and supply_sleep is not met.
 
-================================  =======  ======  =======  =======
-Share                             ff_hot   tt      ss_cold  budget
-================================  =======  ======  =======  =======
-aon (from vdd)                    5.38     1.49    0.76     15
-header (from vdd into vdda)       1.34     0.04    0.00     15
-vcm                               1.00     0.24    0.37     5
-total, as judged                  7.79     1.86    1.25     50
-================================  =======  ======  =======  =======
-
-The header current is its subthreshold leakage, flat in vdda down to about 0.1 V of drop, and the 0.05 nA of
-gate current that enters vdda at ff_hot is supplied by the aon inverter and counted there. Behind the header at
-ff_hot the ladder takes 0.59 nA, the gain stage 0.31, the bandpass stage 0.21, the comparator 0.18 and iref 0.11.
-At tt the low-noise stage returns 1.50 nA into vdda and the ladder sinks 1.43 nA, so little flows through the
-header. vcm is drawn by the bandpass and gain stages (0.52 and 0.48 nA at ff_hot), and its decoupling capacitor
-draws nothing. The digital and electrode pins draw 0.74 nA at ff_hot, outside the judged figure.
-
-The first build read 63.5 nA at ff_hot on this bench, 61.2 nA of it in an aon of kit cells, which is recorded in
-doc/failures/sleep-current.rst with the choice of devices that followed.
+Each kit flip-flop leaks 12.3 to 13.3 nA at ff_hot when static, and the pair draws about 29 nA more with the
+clock running, most of it while each 20 ns clock edge passes the cells' clock inverters. An aon of its own
+transistors (the same master-slave, 0.3/1 um PMOS, 0.15/0.13 um NMOS and a stack of two in every pull-down that
+holds off the supply) brought the shares at ff_hot to 5.38, 1.34 and 1.00 nA and supply_sleep to 7.80 nA. With it
+the chain transients ended in NaN at clock edges: the detection bench at ss_cold at 157.6 us and at ff_hot at
+1.775 ms, and the wake bench at ss_cold at 111.8 us (``signoff sim signoff/sukfe.toml detect wake``). The trace of
+tools/osdi_trace.c showed the floating stack nodes of its clocked feedback at 664 V and then 2.8e7 V in the
+Newton iterates before the NaN, the failure of doc/failures/simulator-nan.rst. It is therefore not in the design,
+and doc/failures/sleep-current.rst records both builds.
 
 Supply bench
 ------------
@@ -67,7 +56,8 @@ at ff_hot. ``clk32k`` runs from the start and stops after the first 33 periods o
 figure holds the aon flip-flops without a clock through the whole window.
 
 The settings were chosen against a tighter run, the same deck with chgtol=1e-16 and trtol=1 added and run to
-10 ms (its active figure over the same strobe period integrated from its saved waveform). All figures from
+10 ms (its active figure over the same strobe period integrated from its saved waveform). That comparison was
+made with the aon of its own transistors described above; figures from
 ``signoff sim signoff/sukfe.toml supply --corner C``, schematic:
 
 ==========  ===========  ===========  ===========  ===========  ========
@@ -77,6 +67,11 @@ tt          1.867        1.865        1.178        1.174        341
 ss_cold     1.253        not run      0.790        not run      305
 ff_hot      7.80         7.79         2.706        2.697        497
 ==========  ===========  ===========  ===========  ===========  ========
+
+With the kit-cell aon of the design and the shared transient settings of ``benches/wakeup.inc`` (trtol=1 and
+pivrel=0.1 added), the same bench reads 8.58 nA asleep and 1.183 uA active at tt, and 64.94 nA and 2.769 uA at
+ff_hot (``signoff sim signoff/sukfe.toml supply --corner tt,ff_hot``, schematic, 512 s and 570 s of wall time with
+eight runs sharing the machine).
 
 Both figures stay within 0.4 % of the tighter run. The CPU times vary with the load on the machine (412 s and
 423 s at tt and ff_hot in an earlier run with a 10 us print step). With reltol 1e-3 the run at tt stopped with a
