@@ -82,7 +82,7 @@ the cut run about 150 time points fell in each clock period at these settings an
 of them in the step ramps that restart at the corners of each pulse, and the clock must run through the 126
 periods of wake-up, so the timeline holds about 240 periods.
 
-With a 10 us print step the run at ss_cold stopped with a timestep too small at 2.00394 ms, the first falling
+With the aon of its own transistors and a 10 us print step, the run at ss_cold stopped with a timestep too small at 2.00394 ms, the first falling
 ``clk32k`` edge after ``en`` (3.9 us after it), with the header fully on and vdda at 1.08 V, and the same under
 pivrel=0.1 and under trtol=1 alone. With ``set ngdebug`` and every node saved from 1.995 ms, no stored node moved
 fast before the failing step except the clock path (``clk32k`` and the aon clock phases), the node named in the
