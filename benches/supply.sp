@@ -14,7 +14,7 @@ supply current asleep and awake, from vdd and vcm
 vecg ecgp ecgn 0
 
 * the first step follows the 1 us print step, because from 10 us the run at ss_cold ended in nan at the first
-* falling clock edge after enable
+* falling clock edge after enable with an aon of its own transistors
 .tran 1u {awake_to + 2u} 0 20u uic
 .control
 set num_threads=1
