@@ -50,9 +50,10 @@ Guards that stand
 Each keeps the Newton iterates near the solution. None changes the circuit or a figure, as the comparisons in
 doc/notes/run-time.rst show.
 
-- The strobe and enable edges are PWL sources with a breakpoint every 1 ns across each edge and every 2 ns for
-  100 ns after it (python/sukfe/strobe.py), so the latch regenerates in ns steps. Without them the detection
-  deck stopped at the second rising strobe edge at tt and at 7.04 ms at ff_hot.
+- The strobe and enable edges are PWL sources with a breakpoint every 1 ns across each edge, and every 2 ns for
+  40 ns after a rising strobe edge and 200 ns after the enable edge (python/sukfe/strobe.py), so the latch
+  regenerates in ns steps. With a plain pulse source in their place, and reltol 1e-3, the detection deck stopped
+  at the second rising strobe edge at tt and at 7.04 ms at ff_hot.
 - The wake and detection benches start with uic from the held state after a 20 us rise of vdd, because their
   operating point from nothing diverged at every corner tried.
 - reltol stays at 1e-4 in the wake, detection and supply transients: at 1e-3 the detection deck stopped at

@@ -55,7 +55,8 @@ most of them inside the 120 ns after each edge. The latch only regenerates after
 edge now keeps its 1 ns points across the ramp and none after it, and the rising edge keeps 40 ns of 2 ns points
 (python/sukfe/strobe.py). That gives about 480 points a period. Fewer breakpoints cost more: with 5 ns points
 across the edge and 40 ns after it the 30 ms deck took 427 s against 281 s, because more steps were rejected,
-and a plain pulse source stopped at the second rising edge at tt and at 7.04 ms at ff_hot.
+and with a plain pulse source and reltol 1e-3 the deck stopped at the second rising edge at tt and at 7.04 ms
+at ff_hot.
 
 Comparison with the tighter run
 -------------------------------
