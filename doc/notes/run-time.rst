@@ -10,8 +10,8 @@ source. The Newton iterates also swing far at edges (doc/failures/simulator-nan.
 is rejected and retried.
 
 All figures below come from copies of the signoff decks run by hand on the schematic with ngspice's ``rusage``,
-on the 8-core machine while six to nine other one-thread runs shared it, so the seconds are comparable only
-within one table.
+on the 8-core machine while one to nine other one-thread runs shared it. The point and iteration counts are
+exact and repeatable, but the seconds moved with the load, so they compare only roughly.
 
 Tolerances
 ----------
@@ -53,10 +53,12 @@ The strobe was a PWL source with a breakpoint every 1 ns across each 20 ns edge 
 it, on both edges. With chgtol at its default, the points of one strobe period after release were about 800,
 most of them inside the 120 ns after each edge. The latch only regenerates after the rising edge, so the falling
 edge now keeps its 1 ns points across the ramp and none after it, and the rising edge keeps 40 ns of 2 ns points
-(python/sukfe/strobe.py). That gives about 480 points a period. Fewer breakpoints cost more: with 5 ns points
-across the edge and 40 ns after it the 30 ms deck took 427 s against 281 s, because more steps were rejected,
-and with a plain pulse source and reltol 1e-3 the deck stopped at the second rising edge at tt and at 7.04 ms
-at ff_hot.
+(python/sukfe/strobe.py). That gives about 480 points a period, and a run with one more point after each
+falling edge took 117,961 iterations against 128,400 in the first 30 ms at tt. A lighter strobe, with 5 ns points across each edge and 10 ns points for 40 ns after it, took
+112,863 iterations there and ran the first 30 ms at ss_cold as well, but was not run over the whole record, so
+the 1 ns points across the edges, on which the NaN guard was first built, were kept. The analysis times of these
+runs are not compared, because the load on the machine changed between them. With a plain pulse source and
+reltol 1e-3 the deck stopped at the second rising edge at tt and at 7.04 ms at ff_hot.
 
 Comparison with the tighter run
 -------------------------------
