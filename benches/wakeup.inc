@@ -1,7 +1,7 @@
 .include ../spice/sukfe.spice
 
 * transient settings shared by the wake, detection and supply benches
-* chgtol stays at its default: 1e-16 tripled the time points and moved aout by under 0.04 mV
+* chgtol stays at its default: 1e-16 tripled the time points, and aout moved by under 0.05 mV without it
 .option method=gear reltol=1e-4 trtol=1 pivrel=0.1
 
 * supplies, the system vcm buffer through 1 kohm
