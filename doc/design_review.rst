@@ -118,7 +118,7 @@ simulated to check the leakage that its notes report. The plan was changed where
      - The first CI took 11,820 s of CPU, the detection bench alone 1,820 s, with trtol=1 and reltol=1e-4 in every transient.
      - serious
      - CPU budget per bench; tolerances chosen against a tighter run.
-     - chgtol back to its default and fine strobe points only where the latch regenerates, each checked against the tighter run (doc/notes/run-time.rst): the detection run at tt fell from 403,843 to 169,693 points with the same 307 decisions and aout within 0.05 mV. Detection and wake remain over their budgets, listed as ``ci-budget`` in signoff/pending; the README's run-time table comes from the CI run.
+     - chgtol back to its default and fine strobe points only where the latch regenerates, each checked against the tighter run (copies of the signoff decks, schematic, doc/notes/run-time.rst): the detection run at tt fell from 403,843 to 169,693 points with the same 307 decisions and aout within 0.05 mV. Detection and wake remain over their budgets, listed as ``ci-budget`` in signoff/pending; the README's run-time table comes from the CI run.
    * - T6
      - The supply bench stopped the clock before its active window, so the aon flip-flops' clocked current was left out.
      - moderate
@@ -167,5 +167,5 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - B1
      - The plan built aon from two kit flip-flops (sg13g2_dfrbp_1). At ff_hot each leaks 12.3 to 13.3 nA when static and the pair drew 61.2 nA with the clock running, against the 15 nA share of aon, so supply_sleep read 63.75 nA against 50.
      - serious
-     - An aon of its own transistors (0.3/1 µm PMOS, 0.15/0.13 µm NMOS, a stack of two in every pull-down that holds off the supply) read 7.80 nA, but the detection and wake benches then ended in NaN at clock edges, so aon stays on kit cells for now.
+     - An aon of its own transistors (0.3/1 µm PMOS, 0.15/0.13 µm NMOS, a stack of two in every pull-down that holds off the supply) read 7.80 nA at ff_hot (signoff sim of the supply bench, schematic), but the detection and wake benches then ended in NaN at clock edges, so aon stays on kit cells for now.
      - benches/blocks/sleep.sp (share of each block), supply_sleep at ff_hot; doc/failures/sleep-current.rst. Listed as ``sukfe:spec:supply_sleep`` in signoff/pending.

@@ -49,7 +49,7 @@ Every figure below is from the schematic with estimated wire loads, never from a
 | band_low | at most 0.5 Hz | 0.066 Hz (0.009 at tt, 0.002 at ss_cold) | ff_hot | schematic | met |
 | band_high | at least 150 Hz | 187 Hz (628 greatest) | ss_cold | schematic | met |
 | noise | at most 5 uVrms | 66.7 uVrms (62.4 at tt, 62.2 at ss_cold) | ff_hot | schematic | no |
-| cmrr | at least 60 dB, every sample | no figure: 6 of 30 samples end in nan (simulator-nan); the other 24 read at least 66.27 dB. Outside CI, 29 of 30 samples at ff_hot read at least 69.26 dB, and at ss_cold 28 of 30 end in nan and the other two read 45.4 and 56.6 dB | tt, 30 samples | schematic | no |
+| cmrr | at least 60 dB, every sample | no figure: 6 of 30 samples end in nan (simulator-nan); the other 24 read at least 66.27 dB. Outside CI (`signoff sim ... cmrr --samples 30`, with the bench's earlier 10 ms transient op), 29 of 30 samples at ff_hot read at least 69.26 dB, and at ss_cold 28 of 30 end in nan and the other two read 45.4 and 56.6 dB | tt, 30 samples | schematic | no |
 | supply_active | at most 4.2 uA | 1.18 uA, with clk32k running through 33 periods of the window | tt | schematic | met |
 | supply_sleep | at most 50 nA | 64.9 nA; the sleep bench puts 61.2 of 63.5 nA in aon's kit cells | ff_hot | schematic | no |
 | pm_lna | at least 55 deg | 97.6 deg | ss_cold | schematic | met |
