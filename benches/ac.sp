@@ -1,26 +1,19 @@
 chain gain and band at the 46 dB setting
 .include settled.inc
-vbody ecgn 0 {vcm}
+vbody ecgn vcm 0
 vecg ecgp ecgn dc 0 ac 1
 .option keepopinfo
 
 .control
 set num_threads=1
 * the pseudo-resistor nodes defeat newton at every corner, so the operating point is the released
-* chain 10 ms after a 100 us supply ramp, as in use soon after a wake-up, reached by a transient op
+* chain 10 ms after a 20 us supply rise, as in use soon after a wake-up, reached by a transient op
 * with steps of a few us (50 us steps end in nan).
 * the leading zeros go straight to the transient op: newton, gmin and source stepping fail anyway,
 * and with them on, an analysis after the first one takes every node at zero without a message,
 * so each deck runs one analysis
-* the transient op ends in nan under some steps and not others (doc/failures/simulator-nan.rst);
-* ngspice repeats itself for one deck, so each corner takes a step under which it was seen to pass
-let supply_v = @vsupply[dc]
-if supply_v < 1.1
-  set op_step = 2u
-else
-  set op_step = 1u
-end
-optran 0 0 0 $op_step 10m 100u
+* one step at every corner; the supplies rise through the rc of settled.inc
+optran 0 0 0 1u 10m 0
 save aout vcm
 ac dec 20 1e-6 10k
 meas ac gain_10hz_db find vdb(aout) at=10

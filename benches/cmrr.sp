@@ -14,7 +14,7 @@ rcmac cmx cmn 1
 lcmac cmn cmt 1
 ccmac cmt 0 {1/(4*3.141592653589793**2*49*49)}
 
-vbody body 0 {vcm}
+vbody body vcm 0
 ebody ecgn body cmn 0 1
 eecg ecgp ecgn dmn 0 1
 .option keepopinfo
@@ -24,7 +24,7 @@ set num_threads=1
 * transient op as in ac.sp but over 5 ms, since the common-mode gain needs no settled pseudo-resistor levels:
 * against 10 ms sample 1 moved by 0.19 dB, sample 3 by under 0.01 dB, the least figure from 66.3 to 66.27 dB,
 * and the same six samples ended in nan
-optran 0 0 0 1u 5m 100u
+optran 0 0 0 1u 5m 0
 save aout vcm ecgp ecgn
 ac lin 3 48 50
 let differential_in = v(ecgp) - v(ecgn)

@@ -3,9 +3,14 @@ lna loop phase margins, the stage opened at its own ports and loaded by the band
 .include ../spice/lna.spice
 .include ../spice/bpf.spice
 
-* supplies
-vdda vdda 0 {vdd}
-vvcm vcm 0 {vcm}
+* supplies, risen from zero through one rc of 20 us that the transient op integrates, as in settled.inc:
+* with the supply at its full value from the first step, the first newton solve starts with every node
+* at zero and its iterates can leave the rails (doc/failures/simulator-nan.rst)
+vramp ramp_source 0 1
+rramp ramp_source ramp 20k noisy=0
+cramp ramp 0 1n
+evdda vdda 0 ramp 0 {vdd}
+evcm vcm 0 ramp 0 {vcm}
 
 * fast-settle of the bandpass stage, released during the transient op
 * optran holds pwl sources at their first value, so fs is a step through a capacitor from vdda that

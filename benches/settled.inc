@@ -1,15 +1,24 @@
 .include ../spice/sukfe.spice
 
-* the summing nodes integrate femtoamperes on 20 pF; at the default reltol the transient op ends in nan
-* during the supply ramp at every corner, and at 1e-5 it passes with the steps chosen in the decks
+* the summing nodes integrate femtoamperes on 20 pF; the transient op keeps reltol at 1e-5
 .option reltol=1e-5
 
+* supply, vcm and electrode offset rise together from zero through one rc of 20 us, which the transient op
+* integrates. its own ramp (the last optran argument) does not scale the sources in its first time step, so
+* the first newton solve met the full supply with every node at zero, its iterates went to hundreds of volts,
+* and the kit's mos model, which has no voltage limiting, returned nan (doc/failures/simulator-nan.rst).
+* held by this rc, no iterate leaves the rails. the resistor is noiseless and the sources ideal, so the
+* ac and noise analyses see the same supplies as before
+vramp ramp_source 0 1
+rramp ramp_source ramp 20k noisy=0
+cramp ramp 0 1n
+
 * the chain as it stands once released: header on, bias enabled, no boost, 46 dB, code 3
-vsupply vdd 0 {vdd}
-vcm_source vcm 0 {vcm}
+esupply vdd 0 ramp 0 {vdd}
+ecm_source vcm 0 ramp 0 {vcm}
 vhdr hdr_b 0 0
-vgain gain 0 {vdd}
-vthr1 thr_high 0 {vdd}
+vgain gain vdd 0
+vthr1 thr_high vdd 0
 xdut vdd 0 vdda elp eln vcm hdr_b vdda 0 fsl fs fs 0 gain thr_high thr_high 0 0 aout dec chain
 caout aout 0 2p
 
@@ -22,7 +31,7 @@ cfs vdda fs 1n
 rfs fs 0 1meg
 
 * electrodes: 10 kohm in parallel with 47 nF each, 300 mV offset on elp, body at vcm
-voffset elp_source ecgp 0.3
+eoffset elp_source ecgp ramp 0 0.3
 relp elp_source elp 10k
 celp elp_source elp 47n
 reln ecgn eln 10k

@@ -3,7 +3,8 @@ NaN in the transient solution
 
 Some runs stop with "Timestep too small" or "Transient op failed", and every node then reads NaN. It has been
 seen at strobe and clock edges of the wake and detection benches, at the enable of the bias at ss_cold, in the
-transient op of the small-signal benches, and in 6 of the 30 cmrr samples at tt.
+transient op of the small-signal benches, and in 6 of the 30 cmrr samples at tt until the supply rise described
+under "The transient op of the small-signal benches" below.
 
 Cause
 -----
@@ -42,7 +43,48 @@ model function. Runs of copies of the signoff decks, schematic:
   the run stops with "timestep too small".
 
 Neither the model nor the simulator can be changed in the project, so the cause stays open as simulator-nan in
-signoff/pending, with the cmrr sample 6 deck named.
+signoff/pending, with the smallest failing deck named there.
+
+The transient op of the small-signal benches
+--------------------------------------------
+
+The ac, noise and cmrr benches reach their operating point by a transient op (``optran``), because Newton alone
+fails on the pseudo-resistor nodes. Traces of the cmrr deck at tt, mismatch sample 10 (a copy of the signoff deck,
+schematic), with tools/osdi_trace.c and TRACE_LIMIT=0:
+
+- With the bench's 100 us ramp (the last optran argument), the four passes of the solve with every source at zero
+  stay at 0 V. The fifth pass, the first of the transient, already holds the full 1.2 V of a dc source on a DAC
+  gate while the other nodes are at zero; the sixth puts 67 V on the low-noise OTA's cascode node topn, and the
+  iterates reach 1e5 V by pass 23 and NaN after that. Sample 1, which passes, swings the same way in its first
+  passes and recovers.
+- With no ramp argument the third pass puts 64.6 V on the same node and the run ends in NaN as well.
+
+So the first Newton solve of the transient op meets the full supply with the circuit at zero, whatever the ramp
+argument, and a far-off iterate there has no voltage limiting to stop it. The decks now raise the supply, vcm and
+the electrode offset themselves: each is an ideal controlled source that follows one node charged from 1 V through
+a noiseless 20 kohm resistor into 1 nF (benches/settled.inc, and the same in loops.sp and lna_loop.sp), so at the
+first step every node, the supplies included, starts at zero, and the transient integrates the 20 us rise. No
+Newton pass of the same sample 10 then leaves +-1.5 V. The analyses see ideal supplies as before, and the
+rise adds no noise source.
+
+Runs with the rise (``signoff sim``, schematic):
+
+- cmrr at tt, 30 samples: all 30 give a figure, the least 66.10 dB (sample 30, 66.27 dB before); of the 24
+  that ran before, 21 moved by under 0.31 dB and samples 18 and 13, at 92.6 and 94.2 dB, by 1.5 and 1.8 dB.
+- ac and noise at tt, ss_cold and ff_hot, all with one 1 us step in place of 2 us at ss_cold: gain 45.61 to
+  45.81 dB, band_low 0.0667 Hz at most, band_high 186.6 to 627.7 Hz, noise 62.38 to 66.75 uVrms, the figures of
+  the CI run of e00c41e within 0.2 uVrms.
+- loops at tt, ss_cold, ff_hot and at the crossings ss_cold_bcs (where it had ended in NaN), ff_hot_1v08 and
+  ff_hot_wcs: every phase margin from 88.5 deg; lna_loop at the three corners: pm_lna_cm 89.16 deg at least.
+
+What still fails: the comparator's starting values. An idle StrongARM latch has no preferred state, so the
+decks give its nodes .ic values at the full supply. At ss_cold those values, held on the latch's capacitances
+while the supply starts at zero, send the fourth pass to 9.8 V at the comparator's output inverter, and 10 of the
+30 cmrr samples at ss_cold and the ac bench at ss_cold_bcs end in NaN from there. Without the .ic lines 2 of 30
+samples at tt and 9 of 30 at ss_cold fail instead, at the latch as the supply passes its threshold; with only the
+set-reset latch started 0.1 V apart, 2 of 8 failing ss_cold samples still failed, and with a 200 us rise 2 of 8
+failed and the figures moved by up to 24 dB, because at ss_cold the chain is not settled 5 ms after a slower
+rise. The .ic lines stay, since they give 30 of 30 at tt and pass ac and noise at every corner of the CI run.
 
 Guards that stand
 -----------------
@@ -59,6 +101,6 @@ doc/notes/run-time.rst show.
 - reltol stays at 1e-4 in the wake, detection and supply transients: at 1e-3 the detection deck stopped at
   191.3 us at ss_cold.
 - pivrel=0.1 in the detection bench.
-- reltol=1e-5 in the transient op of the small-signal benches (settled.inc, loops.sp, lna_loop.sp), with steps
-  of 1 us at tt and ff_hot and 2 us at ss_cold in the ac and noise benches, 50 us in both loop benches, and 1 us
-  in the cmrr bench.
+- The supply rise of the small-signal benches above, with reltol=1e-5 in their transient op (settled.inc,
+  loops.sp, lna_loop.sp) and one step at every corner: 1 us in the ac, noise and cmrr benches and 50 us in both
+  loop benches.
