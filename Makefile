@@ -22,7 +22,7 @@ build/rtl/kitcells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.
 build/rtl/seq.vvp: rtl/seq.sv build/rtl/kitcells.v
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv build/rtl/kitcells.v
 
-cases: tests/cases/ecg.inc build/cases/strobe.inc build/cases/enable.inc
+cases: tests/cases/ecg.inc build/cases/strobe.inc build/cases/enable.inc build/cases/clock140.inc build/cases/clock240.inc
 
 netlists: spice/dac.spice
 
@@ -36,6 +36,10 @@ build/cases/strobe.inc: python/sukfe/strobe.py
 build/cases/enable.inc: python/sukfe/strobe.py
 	mkdir -p $(@D)
 	PYTHONPATH=python $(PYTHON) -m sukfe.strobe $@ --enable
+
+build/cases/clock%.inc: python/sukfe/strobe.py
+	mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m sukfe.strobe $@ --clock $*
 
 tests/cases/ecg.inc: python/sukfe/ecg.py
 	PYTHONPATH=python $(PYTHON) -m sukfe.ecg $@ --seed 1

@@ -1,7 +1,8 @@
 detection of a synthetic ECG from power-down
 .param t_en=0.1m lna_cm={vdd-0.54}
-* the clock stops at 4.3 ms, once seq has gated it off, because each of its edges costs about 100 time points
-.param clk_pulses=140
+* the clock stops after 140 periods (4.3 ms), once seq has gated it off, because each period costs about
+* 225 time points
+.include ../build/cases/clock140.inc
 .include wakeup.inc
 .include ../tests/cases/ecg.inc
 

@@ -5,11 +5,12 @@ supply current asleep and awake, from vdd and vcm
 * 33 periods of that window, so the active figure holds the aon flip-flops without a clock through the whole window
 .param t_en=2m lna_cm={vdd-0.54} period=30.518u strobe_period={1/512}
 .param asleep_from={t_en - 16 * period} awake_from={t_en + 4.3m} awake_to={awake_from + strobe_period}
-.param clk_pulses={ceil((awake_from - 5u) / period) + 33}
 .csparam t_en={t_en}
 .csparam asleep_from={asleep_from}
 .csparam awake_from={awake_from}
 .csparam awake_to={awake_to}
+* 240 clock periods reach 33 periods into the awake window
+.include ../build/cases/clock240.inc
 .include wakeup.inc
 vecg ecgp ecgn 0
 

@@ -12,10 +12,10 @@ vcm_source vcm_pin 0 {vcm}
 rcm vcm_pin vcm 1k
 
 * digital inputs: 20 ns edges through 1 kohm
-* the enable and strobe edges carry extra breakpoints, so the header turn-on and each latch decision are taken in ns steps
+* the enable, strobe and clock edges carry extra breakpoints, so the header turn-on, each latch decision and each
+* flip-flop edge are taken in ns steps; each bench includes its own clock with the periods it needs
 .include ../build/cases/enable.inc
 ren en_pin en 1k
-vclk clk_pin 0 pulse(0 {vdd} 5u 20n 20n 15.24u 30.518u {clk_pulses})
 rclk clk_pin clk32k 1k
 .include ../build/cases/strobe.inc
 rstrobe strobe_pin strobe 1k

@@ -73,6 +73,23 @@ The ac deck passed with a 1 us step, failed with 3 and 5 us, and read 45.81 dB, 
 The loops deck passed with a 100 us step and read phase margins of 97.6, 91.1, 94.4 and 88.9 degrees for the low-noise, its common-mode, the bandpass and the gain-stage loops.
 These runs are not part of the target, and the target does not judge them.
 
+The ac and loops benches later raised their supplies through an rc in their transient op (doc/failures/simulator-nan.rst).
+``signoff sim benches/blocks/crossings.toml ac loops --corner ss_cold_bcs,ff_hot_1v08,ff_hot_wcs`` (schematic, before hdr gained its vdda clamp, which is off in the ac bench and absent from loops) then read:
+
+=============================  ===========  ===========  ==========
+Figure (bench)                 ss_cold_bcs  ff_hot_1v08  ff_hot_wcs
+=============================  ===========  ===========  ==========
+gain at 10 Hz, dB (ac)         no figure    45.60        45.58
+lower corner, Hz (ac)          no figure    0.064        0.056
+upper corner, Hz (ac)          no figure    559          449
+pm_lna, deg (loops)            97.6         103.0        103.6
+pm_lna_cm, deg (loops)         91.1         88.8         89.6
+pm_bpf, deg (loops)            94.4         99.8         100.8
+pm_pga, deg (loops)            88.9         88.7         89.0
+=============================  ===========  ===========  ==========
+
+The loops bench now runs at ss_cold_bcs with its own 50 us step. The ac bench there still ends in nan, in the fourth pass of its transient op, at the comparator's starting values.
+
 Low-noise stage
 ~~~~~~~~~~~~~~~
 

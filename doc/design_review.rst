@@ -103,7 +103,7 @@ simulated to check the leakage that its notes report. The plan was changed where
      - The pseudo-resistor gate follows a fixed voltage, so its resistance follows temperature and the bandpass corner spreads twentyfold.
      - serious
      - prbias from a PTAT replica.
-     - Not in the design. Listed as ``prbias-ptat`` in signoff/pending. band_low is met at every corner by the ac bench of the new stage, at 0.07 Hz worst (ff_hot). A first PTAT replica held the bandpass pseudo-resistor within 2.76 times over the corners, but the chain's ac bench then read 36.9 dB at ss_cold from its 10 ms operating point, so it was not taken in.
+     - Not in the design. Listed as ``prbias-ptat`` in signoff/pending. band_low is met at every corner by the ac bench of the new stage, at 0.07 Hz worst (ff_hot). A first PTAT replica held the bandpass pseudo-resistor within 2.76 times over the corners, but the chain's ac bench then read 36.9 dB at ss_cold from its 10 ms operating point, so it was not taken in. A second build held every stage within 3.5 times, but the chain's ac bench read 36.07 dB at ss_cold and 38.73 dB at tt (doc/failures/prbias-ptat-second.rst).
    * - T3
      - The loop bench measured a hand copy of the low-noise stage, so a change to the stage or its layout was never measured.
      - serious
@@ -112,8 +112,8 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - T4
      - ngspice ends some runs in nan depending on the step history, and each bench keeps whichever settings passed.
      - serious
-     - Cause found and outside the project: the kit's PSP model has no voltage limiting, Newton iterates reach hundreds of volts, the model returns NaN, and ngspice never clears a NaN iterate (doc/failures/simulator-nan.rst, traced with tools/osdi_trace.c). The guards that stand are listed there; the long transients now share one set of settings in benches/wakeup.inc.
-     - Listed as ``simulator-nan`` in signoff/pending with the failing cmrr sample named.
+     - Cause found and outside the project: the kit's PSP model has no voltage limiting, Newton iterates reach hundreds of volts, the model returns NaN, and ngspice never clears a NaN iterate (doc/failures/simulator-nan.rst, traced with tools/osdi_trace.c). What started the far iterates was mended in the benches and the circuit: the small-signal benches raise their supplies through an rc so the transient op starts consistent, hdr clamps vdda while powered down, and the clock edges carry ns breakpoints. The long transients share one set of settings in benches/wakeup.inc, and the small-signal benches one step at every corner.
+     - cmrr at tt with 30 of 30 samples, and detect, wake and supply at every corner, in signoff/sukfe.toml. Listed as ``simulator-nan`` in signoff/pending with the failing ss_cold cmrr sample named.
    * - T5
      - The first CI took 11,820 s of CPU, the detection bench alone 1,820 s, with trtol=1 and reltol=1e-4 in every transient.
      - serious
@@ -167,5 +167,10 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - B1
      - The plan built aon from two kit flip-flops (sg13g2_dfrbp_1). At ff_hot each leaks 12.3 to 13.3 nA when static and the pair drew 61.2 nA with the clock running, against the 15 nA share of aon, so supply_sleep read 63.75 nA against 50.
      - serious
-     - An aon of its own transistors (0.3/1 µm PMOS, 0.15/0.13 µm NMOS, a stack of two in every pull-down that holds off the supply) read 7.80 nA at ff_hot (signoff sim of the supply bench, schematic), but the detection and wake benches then ended in NaN at clock edges, so aon stays on kit cells for now.
-     - benches/blocks/sleep.sp (share of each block), supply_sleep at ff_hot; doc/failures/sleep-current.rst. Listed as ``sukfe:spec:supply_sleep`` in signoff/pending.
+     - The synchroniser's clock passes an and gate that is open only while ``en`` is high, since the flip-flops are held cleared while it is low, and the flip-flops are the q-only sg13g2_dfrbpq_1. The sleep bench then read 37.98 nA at ff_hot, 35.58 nA of it in aon (schematic). An aon of its own transistors read 7.80 nA but made the detection and wake benches end in NaN at clock edges, so it is not in the design.
+     - benches/blocks/sleep.sp (share of each block) and supply_sleep at every corner of signoff/sukfe.toml; doc/failures/sleep-current.rst. The aon share, still over its 15 nA line, is listed as ``aon-sleep-share`` in signoff/pending.
+   * - B2
+     - vdda floated while powered down, where the header's leakage met the leakage of the chain. At ss_cold a Newton step in the supply and detection benches moved that whole domain to hundreds of volts before ``en`` and the runs ended in NaN.
+     - serious
+     - hdr holds vdda at 0 V through an nmos clamp on ``hdr_b`` while powered down.
+     - supply, detect and wake at ss_cold in signoff/sukfe.toml; doc/failures/simulator-nan.rst.

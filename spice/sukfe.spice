@@ -40,7 +40,7 @@ cw_bias_en bias_en vss 10f
 .ends sukfe
 
 .subckt chain vdd vss vdda elp eln vcm hdr_b bias_en boost fs_lna fs_bpf fs_pga strobe gain thr0 thr1 thr2 thr3 aout dec
-xhdr vdd vdda hdr_b hdr
+xhdr vdd vss vdda hdr_b hdr
 xiref vdda vss bias_en ib_lna ib_cm ib_bpf ib_pga ib_prl ib_prb ib_prp iref
 
 * signal chain

@@ -38,3 +38,14 @@ def test_enable_edge_is_20_ns_and_ends_high():
     assert full == pytest.approx(20e-9, abs=1e-15)
     assert points[-1][1] == 1.0
     assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+
+
+def test_clock_periods_and_half_high():
+    points = strobe.clock_points(3)
+    rises, falls = crossings(points, True), crossings(points, False)
+    assert len(rises) == 3 and len(falls) == 3
+    assert rises[0] == pytest.approx(5e-6 + 10e-9, abs=1e-12)
+    assert rises[2] - rises[1] == pytest.approx(30.518e-6, rel=1e-9)
+    assert falls[0] - rises[0] == pytest.approx(15.24e-6 + 20e-9, rel=1e-9)
+    assert points[-1][1] == 0.0
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))

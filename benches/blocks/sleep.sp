@@ -41,7 +41,7 @@ cw_bias_en bias_en vss 10f
 vhdr vdd vdd_hdr 0
 vhdr_gate hdr_b hdr_gate 0
 vhdr_out vdda_hdr vdda 0
-xhdr vdd_hdr vdda_hdr hdr_gate hdr
+xhdr vdd_hdr vss vdda_hdr hdr_gate hdr
 
 viref vdda vdda_iref 0
 vlna vdda vdda_lna 0
@@ -81,7 +81,7 @@ vcm_source vcm_pin 0 {vcm}
 rcm vcm_pin vcm 1k
 ven en_pin 0 0
 ren en_pin en 1k
-vclk clk_pin 0 pulse(0 {vdd} 5u 20n 20n 15.24u 30.518u)
+.include ../../build/cases/clock240.inc
 rclk clk_pin clk32k 1k
 .include ../../build/cases/strobe.inc
 rstrobe strobe_pin strobe 1k

@@ -84,7 +84,34 @@ while the supply starts at zero, send the fourth pass to 9.8 V at the comparator
 samples at tt and 9 of 30 at ss_cold fail instead, at the latch as the supply passes its threshold; with only the
 set-reset latch started 0.1 V apart, 2 of 8 failing ss_cold samples still failed, and with a 200 us rise 2 of 8
 failed and the figures moved by up to 24 dB, because at ss_cold the chain is not settled 5 ms after a slower
-rise. The .ic lines stay, since they give 30 of 30 at tt and pass ac and noise at every corner of the CI run.
+rise. With the strobe raised through an rc from vdda during the rise, so that the latch takes a decision and
+then precharges, in place of the .ic lines, 7 of 8 samples failed (six at ss_cold and one at tt). The .ic lines
+stay, since they give 30 of 30 at tt and pass ac and noise at every corner of the CI run. With the vdda clamp of
+the next section the cmrr bench at ss_cold gave 23 of 30 figures, and the seven others stop at the same fourth
+pass.
+
+The powered-down domain and the clock edges
+-------------------------------------------
+
+Gating the aon clock while ``en`` is low (doc/failures/sleep-current.rst) changed the step history of the long
+transients, and at ss_cold three of them stopped (``signoff sim signoff/sukfe.toml detect wake supply``,
+schematic): detect at 34.5 us and supply at 34.6 us, both before ``en``, and wake at 2.75 ms.
+
+- Supply deck at ss_cold, traced to 40 us: the steps before the failure are about 1 us long. The step to
+  35.49 us puts 1.7 V on the comparator's output inverter in its first passes, then 36 V in the reference,
+  1581 V in the bandpass OTA and 1.7e8 V in the low-noise OTA, and NaN four passes later. Nothing in the deck
+  changes there. vdda floated where the header's leakage meets the leakage of the chain, a node of femtosiemens
+  that feeds every block, so a Newton step could move the whole powered-down domain at once.
+- Wake deck at ss_cold, traced to 2.76 ms: at every ``clk32k`` edge after ``en`` the internal nodes of the kit
+  flip-flops swing to 8 to 70 V in the first passes and recover, until one edge at 2.75 ms ends in NaN. The clock
+  was a pulse source, so each 20 ns edge was taken in a few long steps.
+
+Two changes mend these. hdr now holds vdda at 0 V through an nmos clamp while powered down (doc/notes/supply.rst),
+and with it the same supply deck ran past ``en`` to 2.2 ms with no pass beyond +-1.5 V. ``clk32k`` is now a PWL
+source like the strobe, with a breakpoint every 2 ns across each edge and every 4 ns for 20 ns after it
+(python/sukfe/strobe.py), and the same wake deck to 2.76 ms had no pass beyond 3 V, in 3 min 2 s of CPU against
+2 min 50 s with the pulse source. With 1 ns and 40 ns it also had none but took 4 min 42 s, and with 4 ns across
+the edge and no points after it the deck stopped at 34.2 us, in the powered-down domain before the clamp.
 
 Guards that stand
 -----------------
@@ -94,7 +121,7 @@ doc/notes/run-time.rst show.
 
 - The strobe and enable edges are PWL sources with a breakpoint every 1 ns across each edge, and every 2 ns for
   40 ns after a rising strobe edge and 200 ns after the enable edge (python/sukfe/strobe.py), so the latch
-  regenerates in ns steps. With a plain pulse source in their place, and reltol 1e-3, the detection deck stopped
+  regenerates in ns steps. The clock edges have one every 2 ns across and every 4 ns for 20 ns after each edge. With a plain pulse source in their place, and reltol 1e-3, the detection deck stopped
   at the second rising strobe edge at tt and at 7.04 ms at ff_hot.
 - The wake and detection benches start with uic from the held state after a 20 us rise of vdd, because their
   operating point from nothing diverged at every corner tried.

@@ -13,6 +13,13 @@ That aon is not in the design. With it the detection bench stopped with NaN at 1
 1.775 ms at ff_hot, and the wake bench at 111.8 us at ss_cold (``signoff sim signoff/sukfe.toml detect wake``,
 schematic). The trace of tools/osdi_trace.c put the floating stack nodes of its clocked feedback at 664 V and then
 2.8e7 V in the Newton iterates before the NaN, so the kit model's missing voltage limiting
-(doc/failures/simulator-nan.rst) fails there at clock edges where the kit cells pass. aon is back to the kit cells,
-and supply_sleep stays open at 64.94 nA (supply bench at ff_hot). The own flip-flops are the fix once the chain transients hold through
-them.
+(doc/failures/simulator-nan.rst) fails there at clock edges where the kit cells pass. aon went back to the kit cells.
+
+The fix taken is in how the kit cells are used. While ``en`` is low the synchroniser is held cleared and needs no
+clock, so an and gate (sg13g2_and2_1) now passes ``clk32k`` to the flip-flops only while ``en`` is high, and the
+flip-flops are the q-only sg13g2_dfrbpq_1. With ``en`` low the gate's nand stack is open, so the running clock only
+charges its input. The sleep bench at ff_hot (``signoff sim benches/blocks/sleep.toml sleep --corner ff_hot``,
+schematic) then read 37.98 nA in all, of which aon took 35.58 nA, the header 1.34 nA and vcm 1.00 nA, and
+1.47 nA at tt. supply_sleep is met. aon is still more than twice its 15 nA share, because two kit flip-flops leak
+more than that when static, so the share stays open as aon-sleep-share in signoff/pending until the own
+flip-flops hold in the chain transients.

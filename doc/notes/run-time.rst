@@ -60,6 +60,18 @@ the 1 ns points across the edges, on which the NaN guard was first built, were k
 runs are not compared, because the load on the machine changed between them. With a plain pulse source and
 reltol 1e-3 the deck stopped at the second rising edge at tt and at 7.04 ms at ff_hot.
 
+Clock breakpoints
+-----------------
+
+``clk32k`` is a PWL source like the strobe, with a breakpoint every 2 ns across each 20 ns edge and every 4 ns for
+20 ns after it, on both edges, because the kit flip-flops switch on both (doc/failures/simulator-nan.rst). In the
+runs of ``signoff sim signoff/sukfe.toml detect wake supply --corner tt,ss_cold,ff_hot`` (schematic, nine runs
+sharing the machine) the wake run at tt grew from 37,602 to 50,350 points, about 91 more for each of the 140
+clock periods, supply from 35,224 to 58,437 and detect from 174,479 to 187,291, while the wall times stayed
+within the spread of the load: 428 and 424 s for wake, 425 and 485 s for supply and 1,311 and 1,289 s for detect.
+The added points converge in fewer iterations than the long steps they replace, which swung far and were
+rejected.
+
 Comparison with the tighter run
 -------------------------------
 

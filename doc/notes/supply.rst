@@ -1,13 +1,17 @@
 Supply header and always-on logic
 =================================
 
-hdr is one sg13_lv PMOS of 10 um by 0.5 um in two fingers from vdd to vdda. Its gate is ``hdr_b``, which aon drives
-high while ``en`` is low, so vdda is switched off and falls to where the header's leakage balances the leakage
-behind it (3 mV at ff_hot, 12 mV at tt in the sleep bench).
+hdr is one sg13_lv PMOS of 10 um by 0.5 um in two fingers from vdd to vdda, and one 0.15/0.13 um NMOS clamp from
+vdda to vss. Both gates are ``hdr_b``, which aon drives high while ``en`` is low, so while powered down the header
+is off and the clamp holds vdda at 0 V. Without the clamp vdda floated where the header's leakage met the leakage
+of the chain (3 mV at ff_hot, 12 mV at tt in the sleep bench), and at ss_cold the long transients ended in NaN in
+that floating domain before ``en`` (doc/failures/simulator-nan.rst). While awake the clamp leaks about 0.2 nA at
+ff_hot.
 
-aon sits on vdd and is built from kit cells. It holds the header drive (sg13g2_inv_1), a synchroniser of two
-sg13g2_dfrbp_1 that clears while ``en`` is low and releases ``rst_n`` on the second rising ``clk32k`` edge after
-``en`` rises, and the and gates that hold ``qrs`` and ``ready`` low until then.
+aon sits on vdd and is built from kit cells. It holds the header drive (sg13g2_inv_1), a clock gate
+(sg13g2_and2_1) that passes ``clk32k`` only while ``en`` is high, a synchroniser of two sg13g2_dfrbpq_1 that
+clears while ``en`` is low and releases ``rst_n`` on the second rising ``clk32k`` edge after ``en`` rises, and the
+and gates that hold ``qrs`` and ``ready`` low until then.
 
 =========  =========  ============================================================
 Port       Direction  Function
@@ -29,19 +33,26 @@ Powered-down current
 The sleep bench (``benches/blocks/sleep.sp``, run with ``signoff sim benches/blocks/sleep.toml sleep --corner C``)
 holds a copy of the top level with a zero-volt source on every supply pin and on each block that vcm reaches. It
 starts from the power-down state of the supply bench, runs the clock throughout, and averages over the asleep
-window of the supply bench (the 16 clock periods before 2 ms) under chgtol=1e-16 and trtol=1. At ff_hot it read
-63.5 nA in all, of which aon took 61.2 nA, the header 1.34 nA and vcm 0.92 nA, against shares of 15, 15 and
-5 nA (schematic). aon alone is over, and supply_sleep is not met.
+window of the supply bench (the 16 clock periods before 2 ms) under chgtol=1e-16 and trtol=1. Schematic figures:
 
-Each kit flip-flop leaks 12.3 to 13.3 nA at ff_hot when static, and the pair draws about 29 nA more with the
-clock running, most of it while each 20 ns clock edge passes the cells' clock inverters. An aon of its own
-transistors (the same master-slave, 0.3/1 um PMOS, 0.15/0.13 um NMOS and a stack of two in every pull-down that
-holds off the supply) brought the shares at ff_hot to 5.38, 1.34 and 1.00 nA and supply_sleep to 7.80 nA. With it
-the chain transients ended in NaN at clock edges: the detection bench at ss_cold at 157.6 us and at ff_hot at
-1.775 ms, and the wake bench at ss_cold at 111.8 us (``signoff sim signoff/sukfe.toml detect wake``). The trace of
-tools/osdi_trace.c showed the floating stack nodes of its clocked feedback at 664 V and then 2.8e7 V in the
-Newton iterates before the NaN, the failure of doc/failures/simulator-nan.rst. It is therefore not in the design,
-and doc/failures/sleep-current.rst records both builds.
+==========  ========  ===========  ========  ========  ========
+Corner      total     aon          header    vcm       vdda
+==========  ========  ===========  ========  ========  ========
+ff_hot      37.98 nA  35.58 nA     1.34 nA   1.00 nA   -0.49 nA
+tt          1.47 nA   1.09 nA      0.04 nA   0.22 nA   -1.27 nA
+share       50 nA     15 nA        15 nA     5 nA
+==========  ========  ===========  ========  ========  ========
+
+The vdda column is what the chain returns through the clamp as its capacitors discharge. supply_sleep is met,
+but aon is over its share. Each kit flip-flop leaks 11.4 to 13.3 nA at ff_hot when static, so two of them exceed
+15 nA whatever the rest of the block does.
+
+The first build clocked the flip-flops while powered down. They then drew about 29 nA more than static, most of it
+while each 20 ns clock edge passed the cells' clock inverters, and the sleep bench read 63.5 nA at ff_hot, 61.2 nA
+of it in aon. An aon of its own transistors (the same master-slave, 0.3/1 um PMOS, 0.15/0.13 um NMOS and a stack of
+two in every pull-down that holds off the supply) brought aon to 5.38 nA and supply_sleep to 7.80 nA at ff_hot,
+but the chain transients ended in NaN at clock edges with it (doc/failures/sleep-current.rst), so it is not in the
+design.
 
 Supply bench
 ------------
@@ -68,10 +79,18 @@ ss_cold     1.253        not run      0.790        not run      305
 ff_hot      7.80         7.79         2.706        2.697        497
 ==========  ===========  ===========  ===========  ===========  ========
 
-With the kit-cell aon of the design and the shared transient settings of ``benches/wakeup.inc`` (trtol=1 and
-pivrel=0.1 added), the same bench reads 8.58 nA asleep and 1.183 uA active at tt, and 64.94 nA and 2.769 uA at
-ff_hot (``signoff sim signoff/sukfe.toml supply --corner tt,ff_hot``, schematic, 512 s and 570 s of wall time with
-eight runs sharing the machine).
+With the design as it stands (kit-cell aon with its clock gate, the vdda clamp, the stepped clock and the shared
+transient settings of ``benches/wakeup.inc``) the same bench reads, from
+``signoff sim signoff/sukfe.toml detect wake supply --corner tt,ss_cold,ff_hot`` (schematic, nine runs sharing the
+machine):
+
+==========  ===========  ===========  ==========
+Corner      asleep (nA)  active (uA)  wall (s)
+==========  ===========  ===========  ==========
+tt          1.466        1.181        485
+ss_cold     0.555        0.790        436
+ff_hot      37.98        2.758        436
+==========  ===========  ===========  ==========
 
 Both figures stay within 0.4 % of the tighter run. The CPU times vary with the load on the machine (412 s and
 423 s at tt and ff_hot in an earlier run with a 10 us print step). With reltol 1e-3 the run at tt stopped with a

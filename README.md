@@ -21,8 +21,8 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 
 | Block | File | Circuit |
 |---|---|---|
-| hdr | spice/hdr.spice | PMOS header from vdd to vdda |
-| aon | spice/aon.spice | two kit flip-flops synchronising `en`, clamps on `qrs` and `ready` |
+| hdr | spice/hdr.spice | PMOS header from vdd to vdda, NMOS clamp that holds vdda at 0 V while powered down |
+| aon | spice/aon.spice | two kit flip-flops synchronising `en`, clocked only while `en` is high, clamps on `qrs` and `ready` |
 | iref | spice/iref.spice | beta multiplier with rppd, start-up kick, mirrors to every block |
 | pseudores, prbias | spice/pseudores.spice, spice/prbias.spice | series PMOS pseudo-resistor and its gate bias with fast-settle |
 | lna | spice/lna.spice, lna_ota.spice, lna_cmfb.spice | capacitive-feedback stage, 20 pF inputs, folded cascode with a 4/0.5 µm pair, output common mode that follows the summing nodes after release |
