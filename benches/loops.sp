@@ -134,18 +134,6 @@ xpga vdda 0 vcm fs pga_drive pga_out pga_loop
 vpga pga_drive pga_out dc 0 ac 0
 ipga 0 pga_out dc 0 ac 0
 
-* an idle comparator latch has no preferred state and its tail floats, so the transient op
-* starts each one resolved; without these starting values it fails on its first steps
-.ic v(xlna.xcomp.tail)=0.3 v(xlna.xcomp.dm)={vdd} v(xlna.xcomp.dp)={vdd} v(xlna.xcomp.om)={vdd} v(xlna.xcomp.op)={vdd}
-.ic v(xlna.xcomp.am)=0 v(xlna.xcomp.ap)=0 v(xlna.xcomp.sb)={vdd} v(xlna.xcomp.rb)={vdd}
-.ic v(xlna.xcomp.qh)={vdd} v(xlna.xcomp.ql)=0 v(xlna.xcomp.sn)=0 v(xlna.xcomp.rn)=0 v(xlna.decision)={vdd}
-.ic v(xbpf.xcomp.tail)=0.3 v(xbpf.xcomp.dm)={vdd} v(xbpf.xcomp.dp)={vdd} v(xbpf.xcomp.om)={vdd} v(xbpf.xcomp.op)={vdd}
-.ic v(xbpf.xcomp.am)=0 v(xbpf.xcomp.ap)=0 v(xbpf.xcomp.sb)={vdd} v(xbpf.xcomp.rb)={vdd}
-.ic v(xbpf.xcomp.qh)={vdd} v(xbpf.xcomp.ql)=0 v(xbpf.xcomp.sn)=0 v(xbpf.xcomp.rn)=0 v(xbpf.decision)={vdd}
-.ic v(xpga.xcomp.tail)=0.3 v(xpga.xcomp.dm)={vdd} v(xpga.xcomp.dp)={vdd} v(xpga.xcomp.om)={vdd} v(xpga.xcomp.op)={vdd}
-.ic v(xpga.xcomp.am)=0 v(xpga.xcomp.ap)=0 v(xpga.xcomp.sb)={vdd} v(xpga.xcomp.rb)={vdd}
-.ic v(xpga.xcomp.qh)={vdd} v(xpga.xcomp.ql)=0 v(xpga.xcomp.sn)=0 v(xpga.xcomp.rn)=0 v(xpga.decision)={vdd}
-
 * the transient op ends in nan during the supply ramp at the default reltol, as in settled.inc
 .option reltol=1e-5
 

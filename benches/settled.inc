@@ -36,9 +36,3 @@ relp elp_source elp 10k
 celp elp_source elp 47n
 reln ecgn eln 10k
 celn ecgn eln 47n
-
-* an idle comparator latch has no preferred state and its tail floats, so the transient op
-* starts it in the state that a low strobe leaves
-.ic v(xdut.xcomp.tail)=0.3 v(xdut.xcomp.dm)={vdd} v(xdut.xcomp.dp)={vdd} v(xdut.xcomp.om)={vdd} v(xdut.xcomp.op)={vdd}
-.ic v(xdut.xcomp.am)=0 v(xdut.xcomp.ap)=0 v(xdut.xcomp.sb)={vdd} v(xdut.xcomp.rb)={vdd}
-.ic v(xdut.xcomp.qh)={vdd} v(xdut.xcomp.ql)=0 v(xdut.xcomp.sn)=0 v(xdut.xcomp.rn)=0 v(dec)={vdd}

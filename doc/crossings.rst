@@ -88,7 +88,8 @@ pm_bpf, deg (loops)            94.4         99.8         100.8
 pm_pga, deg (loops)            88.9         88.7         89.0
 =============================  ===========  ===========  ==========
 
-The loops bench now runs at ss_cold_bcs with its own 50 us step. The ac bench there still ends in nan, in the fourth pass of its transient op, at the comparator's starting values.
+The loops bench now runs at ss_cold_bcs with its own 50 us step. The ac bench there still ended in nan, in the fourth pass of its transient op, at the comparator's starting values.
+Once the comparator's set-reset latch had its power-up capacitor and the .ic lines were gone (doc/failures/simulator-nan.rst), ``signoff sim benches/blocks/crossings.toml ac --corner ss_cold_bcs`` (schematic) read 45.81 dB, 0.0023 Hz and 279 Hz with aout 2.0 mV from vcm.
 
 Low-noise stage
 ~~~~~~~~~~~~~~~

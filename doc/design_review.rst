@@ -112,8 +112,8 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - T4
      - ngspice ends some runs in nan depending on the step history, and each bench keeps whichever settings passed.
      - serious
-     - Cause found and outside the project: the kit's PSP model has no voltage limiting, Newton iterates reach hundreds of volts, the model returns NaN, and ngspice never clears a NaN iterate (doc/failures/simulator-nan.rst, traced with tools/osdi_trace.c). What started the far iterates was mended in the benches and the circuit: the small-signal benches raise their supplies through an rc so the transient op starts consistent, hdr clamps vdda while powered down, and the clock edges carry ns breakpoints. The long transients share one set of settings in benches/wakeup.inc, and the small-signal benches one step at every corner.
-     - cmrr at tt with 30 of 30 samples, and detect, wake and supply at every corner, in signoff/sukfe.toml. Listed as ``simulator-nan`` in signoff/pending with the failing ss_cold cmrr sample named.
+     - Cause found and outside the project: the kit's PSP model has no voltage limiting, Newton iterates reach hundreds of volts, the model returns NaN, and ngspice never clears a NaN iterate (doc/failures/simulator-nan.rst, traced with tools/osdi_trace.c). What started the far iterates was mended in the benches and the circuit: the small-signal benches raise their supplies through an rc so the transient op starts consistent, hdr clamps vdda while powered down, the comparator's set-reset latch powers up reset, and the clock edges carry ns breakpoints. The long transients share one set of settings in benches/wakeup.inc, and the small-signal benches one step at every corner.
+     - cmrr at tt with 30 of 30 samples, and every other bench at every corner, in signoff/sukfe.toml; cmrr at ss_cold and ff_hot with 30 samples each outside CI. Listed as ``simulator-nan`` in signoff/pending with the comparator's block bench named as the smallest deck still failing.
    * - T5
      - The first CI took 11,820 s of CPU, the detection bench alone 1,820 s, with trtol=1 and reltol=1e-4 in every transient.
      - serious
@@ -174,3 +174,8 @@ simulated to check the leakage that its notes report. The plan was changed where
      - serious
      - hdr holds vdda at 0 V through an nmos clamp on ``hdr_b`` while powered down.
      - supply, detect and wake at ss_cold in signoff/sukfe.toml; doc/failures/simulator-nan.rst.
+   * - B3
+     - The comparator's set-reset latch holds with both inputs high while the strobe is low, so it has no power-up state. The small-signal benches started it from .ic values at the full supply while the supply rose from zero, and at ss_cold their transient op ended in NaN in the fourth pass.
+     - moderate
+     - A pmos gate capacitor of about 25 fF from ql to vdda, so the latch powers up reset with q low; the .ic lines are gone.
+     - ac, noise and loops at every corner and cmrr with 30 samples at tt in signoff/sukfe.toml; cmrr at ss_cold and ff_hot outside CI (doc/failures/simulator-nan.rst).

@@ -40,6 +40,11 @@ xrp2 ql qh vdda vdda sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.
 xrn1 ql rb rn vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrn2 rn qh vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* power-up preference: with sb and rb both high while the supply rises the set-reset latch has no preferred
+* state, so a pmos gate capacitor of about 25 fF, several times the latch's own node, lifts ql with vdda and the
+* latch comes up reset, q low. at 4 fF some mismatch samples at ss_cold still went through the balance point
+xcu vdda ql vdda vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * output buffer from the low side, so q drives its load without touching the latch
 xop q ql vdda vdda sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xon q ql vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u

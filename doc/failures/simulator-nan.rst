@@ -77,18 +77,22 @@ Runs with the rise (``signoff sim``, schematic):
 - loops at tt, ss_cold, ff_hot and at the crossings ss_cold_bcs (where it had ended in NaN), ff_hot_1v08 and
   ff_hot_wcs: every phase margin from 88.5 deg; lna_loop at the three corners: pm_lna_cm 89.16 deg at least.
 
-What still fails: the comparator's starting values. An idle StrongARM latch has no preferred state, so the
-decks give its nodes .ic values at the full supply. At ss_cold those values, held on the latch's capacitances
-while the supply starts at zero, send the fourth pass to 9.8 V at the comparator's output inverter, and 10 of the
-30 cmrr samples at ss_cold and the ac bench at ss_cold_bcs end in NaN from there. Without the .ic lines 2 of 30
-samples at tt and 9 of 30 at ss_cold fail instead, at the latch as the supply passes its threshold; with only the
-set-reset latch started 0.1 V apart, 2 of 8 failing ss_cold samples still failed, and with a 200 us rise 2 of 8
-failed and the figures moved by up to 24 dB, because at ss_cold the chain is not settled 5 ms after a slower
-rise. With the strobe raised through an rc from vdda during the rise, so that the latch takes a decision and
-then precharges, in place of the .ic lines, 7 of 8 samples failed (six at ss_cold and one at tt). The .ic lines
-stay, since they give 30 of 30 at tt and pass ac and noise at every corner of the CI run. With the vdda clamp of
-the next section the cmrr bench at ss_cold gave 23 of 30 figures, and the seven others stop at the same fourth
-pass.
+The comparator's starting values were the next cause. An idle StrongARM latch with its set-reset latch holding
+(sb and rb both high) has no preferred state, so the decks gave the comparator's nodes .ic values at the full
+supply. Held on the latch's capacitances while the supply starts at zero, those values sent the fourth pass to
+9.8 V at the comparator's output inverter at ss_cold: 10 of the 30 cmrr samples there, the ac bench at
+ss_cold_bcs, and in the CI run of 38bae01 the ac and noise benches at ss_cold ended in NaN from there. Without the
+.ic lines 2 of 30 samples at tt and 9 of 30 at ss_cold failed instead, in the set-reset latch as the supply passed
+its threshold with no side preferred. Three other starts did not hold: only the set-reset latch started 0.1 V
+apart (2 of 8 failing ss_cold samples still failed), a 200 us rise (2 of 8 failed, and the figures moved by up to
+24 dB because at ss_cold the chain is not settled 5 ms after a slower rise), and the strobe raised through an rc
+during the rise so that the latch decides and then precharges (7 of 8 failed).
+
+The comparator now has a power-up preference of its own (doc/notes/comp.rst): a pmos gate capacitor of about
+25 fF from ql to vdda lifts ql as the supply rises, so the set-reset latch comes up reset, and the .ic lines are
+gone from settled.inc and loops.sp. With it every one of the 90 cmrr runs (30 samples at each of tt, ss_cold and
+ff_hot) gives a figure, and ac, noise and loops pass at the three corners and ac at ss_cold_bcs. A 4 fF capacitor
+left 10 of the 30 ss_cold samples failing in the set-reset latch.
 
 The powered-down domain and the clock edges
 -------------------------------------------

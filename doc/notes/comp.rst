@@ -7,6 +7,12 @@ rising edge of ``clk`` and precharges while ``clk`` is low, when its tail is
 off and it draws only leakage. ``q`` is high when ``inp`` was above ``inn``
 at the last rising edge and holds until the next one.
 
+While ``clk`` is low both set and reset inputs of the set-reset latch are high, so as the supply rises the latch
+has no preferred state. A pmos gate capacitor of 2 by 1 um (about 25 fF) from ``ql`` to ``vdda`` lifts ``ql``
+with the supply, and the latch comes up reset with ``q`` low before the first strobe. Without it the transient
+operating point of the small-signal benches went through the latch's balance point and ended in NaN in some runs
+(doc/failures/simulator-nan.rst).
+
 The threshold DAC (``spice/dac.spice``) is a 64-segment rhigh ladder of
 about 10 Mohm across ``vdda``. A four-level transmission-gate tree driven
 by ``thr[3:0]`` selects the tap at ``vdda * (32 + k) / 64`` for code ``k``,

@@ -29,7 +29,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 | bpf | spice/bpf.spice, bpf_ota.spice | two-stage Miller bandpass stage referred to vcm |
 | pga | spice/pga.spice, pga_ota.spice | two-stage Miller gain stage, 46 or 40 dB |
 | dac | spice/dac.spice (from spice/dac_gen.py) | 64-segment rhigh ladder, 16:1 selector, 2 pF hold cap |
-| comp | spice/comp.spice | StrongARM latch and NAND set-reset latch |
+| comp | spice/comp.spice | StrongARM latch and NAND set-reset latch that powers up reset |
 | seq | rtl/seq.sv | step counter with clock gate |
 | top | spice/sukfe.spice | the macro and its chain |
 
