@@ -37,24 +37,24 @@ Design notes and the failures met on the way are in doc/notes/ and doc/failures/
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, never from a layout, and comes from the `signoff run` inside the CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit e00c41e, which calls `make check`); the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
+Every figure below is from the schematic with estimated wire loads, never from a layout, and comes from the `signoff run` inside the CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit 438bb77, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corner | Source | Met |
 |---|---|---|---|---|---|
 | detect_typical | at most 0 errors | 0 | tt | schematic | met |
 | detect | at most 0 errors | 0 at all three corners | all | schematic | met |
 | detect_latency | at most 20 ms | 8.20 ms (6.25 at ff_hot, 7.66 at tt) | ss_cold | schematic | met |
-| wake | at most 20 mV | 6.76 mV (4.55 at tt, 3.19 at ss_cold) | ff_hot | schematic | met |
+| wake | at most 20 mV | 6.76 mV (4.56 at tt, 3.17 at ss_cold) | ff_hot | schematic | met |
 | gain | 45 to 47 dB | 45.61 dB (45.81 greatest) | ff_hot | schematic | met |
-| band_low | at most 0.5 Hz | 0.066 Hz (0.009 at tt, 0.002 at ss_cold) | ff_hot | schematic | met |
+| band_low | at most 0.5 Hz | 0.067 Hz (0.009 at tt, 0.002 at ss_cold) | ff_hot | schematic | met |
 | band_high | at least 150 Hz | 187 Hz (628 greatest) | ss_cold | schematic | met |
-| noise | at most 5 uVrms | 66.7 uVrms (62.4 at tt, 62.2 at ss_cold) | ff_hot | schematic | no |
-| cmrr | at least 60 dB, every sample | no figure: 6 of 30 samples end in nan (simulator-nan); the other 24 read at least 66.27 dB. Outside CI (`signoff sim ... cmrr --samples 30`, with the bench's earlier 10 ms transient op), 29 of 30 samples at ff_hot read at least 69.26 dB, and at ss_cold 28 of 30 end in nan and the other two read 45.4 and 56.6 dB | tt, 30 samples | schematic | no |
+| noise | at most 5 uVrms | 66.7 uVrms (62.4 at tt and at ss_cold) | ff_hot | schematic | no |
+| cmrr | at least 60 dB, every sample | 66.32 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner ss_cold,ff_hot --samples 30`), all 30 samples at ff_hot read at least 69.05 dB, and at ss_cold all 30 give a figure but 27 are below 60 dB, the least 37.77 dB (cmrr-ss-cold) | tt, 30 samples | schematic | met at tt |
 | supply_active | at most 4.2 uA | 1.18 uA, with clk32k running through 33 periods of the window | tt | schematic | met |
-| supply_sleep | at most 50 nA | 64.9 nA; the sleep bench puts 61.2 of 63.5 nA in aon's kit cells | ff_hot | schematic | no |
+| supply_sleep | at most 50 nA | 37.98 nA; the sleep bench puts 35.58 nA of it in aon, over aon's 15 nA share (aon-sleep-share) | ff_hot | schematic | met |
 | pm_lna | at least 55 deg | 97.6 deg | ss_cold | schematic | met |
 | pm_lna_cm | at least 55 deg | 88.5 deg | ff_hot | schematic | met |
-| pm_bpf | at least 55 deg | 96.2 deg | tt | schematic | met |
+| pm_bpf | at least 55 deg | 94.4 deg | ss_cold | schematic | met |
 | pm_pga | at least 55 deg | 88.7 deg | ff_hot | schematic | met |
 | startup | at most 0 failed starts | 0 | all three | schematic | met |
 | lna: pm_lna_cm | at least 55 deg, extracted | 89.2 deg on the schematic; the stage is not drawn yet | ff_hot | schematic | no |
@@ -67,7 +67,7 @@ Every figure below is from the schematic with estimated wire loads, never from a
 | flow_slack_slow | at least 0 ns | not measured: no flow yet |  |  | not measured |
 | flow_slack_fast | at least 0 ns | not measured: no flow yet |  |  | not measured |
 
-The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 58.9 uVrms, its gate-current shot noise 19.1, the pseudo-resistors 4.1 and the poly resistors under 0.01 uVrms. The low-noise stage's operating point, its behaviour over mismatch and the three noise attempts are in doc/notes/lna.rst.
+The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 58.9 uVrms, its gate-current shot noise 19.2, the pseudo-resistors 4.1 and the poly resistors under 0.01 uVrms. The low-noise stage's operating point, its behaviour over mismatch and the three noise attempts are in doc/notes/lna.rst.
 
 The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml detect --corner tt`, schematic) was made with the first build and has not been drawn again:
 
@@ -89,20 +89,19 @@ make trace      # ngspice preload that reports far-off Newton iterates and the f
 
 ## Run times
 
-The CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit e00c41e with an empty HOME) took 1333 s wall (22 min 13 s) and 6,901 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread ngspice runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's ngspice run at tt inside that CI run, from the times of its deck and log files, with the other runs sharing the machine. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
+The CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit 438bb77 with an empty HOME) took 1432 s wall (23 min 52 s) and 7,326 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread ngspice runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's ngspice run at tt inside that CI run, from the times of its deck and log files, with the other runs sharing the machine. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
 
 | Bench | Runs at tt | ngspice wall time at tt in the CI run | Budget at tt |
 |---|---|---|---|
-| detect | 1 | 1291 s (1222 s at ss_cold, 1302 s at ff_hot) | 500 s |
-| wake | 1 | 357 s | 150 s |
-| ac | 1 | 44 s | 30 s |
-| noise | 1 | 45 s | 30 s |
-| cmrr | 30 mismatch samples | 754 s in all | 300 s |
-| supply | 1 | 337 s | 120 s |
-| loops | 1 | 93 s | 60 s |
-| startup | 1 | 4 s | 10 s |
-| faults (startup at three corners, patched) | 3 | 6 s in all | |
-| lna_loop (signoff/lna.toml) | 1 | 16 s | |
+| detect | 1 | 1402 s (1354 s at ss_cold, 1362 s at ff_hot) | 500 s |
+| wake | 1 | 392 s | 150 s |
+| ac | 1 | 33 s | 30 s |
+| noise | 1 | 35 s | 30 s |
+| cmrr | 30 mismatch samples | 540 s in all | 300 s |
+| supply | 1 | 486 s | 120 s |
+| loops | 1 | 92 s | 60 s |
+| startup | 1 | 3 s | 10 s |
+| faults (startup at three corners, patched) | 3 | 5 s in all | |
+| lna_loop (signoff/lna.toml) | 1 | 19 s for its three corners | |
 
-The whole CI is within its 30 minutes and 7,200 s of CPU. The detection, wake, cmrr and supply benches are over their own budgets, and ac, noise and loops are over theirs while sharing the machine; that stands in signoff/pending as ci-budget.
-
+The whole CI is within its 30 minutes but 126 s over its 7,200 s of CPU, since the clock edges gained the breakpoints that keep the Newton iterates near the solution at ss_cold (doc/failures/simulator-nan.rst). The detection, wake, cmrr and supply benches are over their own budgets, and ac, noise and loops are over theirs while sharing the machine; that stands in signoff/pending as ci-budget.
