@@ -11,9 +11,9 @@ Once the small-signal benches started their transient op consistently and the co
 (doc/failures/simulator-nan.rst), the same command with the bench's present 5 ms transient op gave a figure for
 all 30 samples at ss_cold. 27 of them are below 60 dB, the least 37.77 dB (sample 22), with a common-mode gain at
 50 Hz of up to +7.7 dB while the differential gain stays at 45.3 to 45.6 dB. At ff_hot all 30 read at least
-69.05 dB, and at tt the CI run of 438bb77 read at least 66.32 dB. The figures at ss_cold moved by several dB
-between builds that changed nothing in the signal path (the vdda clamp, which is off in this bench), so the
-operating point that the 5 ms transient op reaches at ss_cold is not settled to that precision.
+69.05 dB, and at tt the CI run of 438bb77 read at least 66.32 dB. A sample number does not name the same circuit from one build to
+the next: adding the vdda clamp, which is off in this bench, moved single samples by up to 24 dB at tt as well as
+at ss_cold, because each device added to the netlist shifts the mismatch draws of every device after it.
 
 Cause: not found. At ss_cold the low-noise stage's tail sits 27 mV from vdda (doc/crossings.rst), so its pair
 has little headroom for a common-mode swing, which would let common mode turn into differential signal through
