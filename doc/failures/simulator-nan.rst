@@ -94,6 +94,12 @@ gone from settled.inc and loops.sp. With it every one of the 90 cmrr runs (30 sa
 ff_hot) gives a figure, and ac, noise and loops pass at the three corners and ac at ss_cold_bcs. A 4 fF capacitor
 left 10 of the 30 ss_cold samples failing in the set-reset latch.
 
+The smallest deck that still fails is the comparator's own block bench (``signoff sim benches/blocks/comp.toml
+comp_tran``, schematic), which is not part of CI. It stops with a timestep too small at 70 ms at tt, 94 ms at
+ss_cold and 87 ms at ff_hot, with the power-up capacitor and without it. Traced at tt, its operating point puts
+7.9e4 V on the bench's own nmos ``xln`` in the third pass and NaN in the sixth. Its strobe is still a plain pulse
+source without the edge breakpoints of the chain benches. It stands as comp-tran in signoff/pending.
+
 The powered-down domain and the clock edges
 -------------------------------------------
 
