@@ -8,7 +8,7 @@ vecg ecgp ecgn dc 0 ac 1
 set num_threads=1
 * the pseudo-resistor nodes defeat newton at every corner, so the operating point is the released
 * chain 10 ms after a 20 us supply rise, as in use soon after a wake-up, reached by a transient op
-* with steps of a few us (50 us steps end in nan).
+* with steps of a few us (50 us steps ended in nan before the supplies rose through an rc).
 * the leading zeros go straight to the transient op: newton, gmin and source stepping fail anyway,
 * and with them on, an analysis after the first one takes every node at zero without a message,
 * so each deck runs one analysis

@@ -3,12 +3,8 @@ lna loop phase margins, the stage opened at its own ports and loaded by the band
 .include ../spice/lna.spice
 .include ../spice/bpf.spice
 
-* supplies, risen from zero through one rc of 20 us that the transient op integrates, as in settled.inc:
-* with the supply at its full value from the first step, the first newton solve starts with every node
-* at zero and its iterates can leave the rails (doc/failures/simulator-nan.rst)
-vramp ramp_source 0 1
-rramp ramp_source ramp 20k noisy=0
-cramp ramp 0 1n
+* supplies
+.include rise.inc
 evdda vdda 0 ramp 0 {vdd}
 evcm vcm 0 ramp 0 {vcm}
 
@@ -41,7 +37,7 @@ ibrk_n 0 fbp dc 0 ac 0
 vbrk_cm cmo cmi dc 0 ac 0
 ibrk_cm 0 cmi dc 0 ac 0
 
-* the transient op ends in nan during the supply ramp at the default reltol, as in settled.inc
+* the summing nodes integrate femtoamperes; the transient op keeps reltol at 1e-5, as in settled.inc
 .option reltol=1e-5
 
 .control
@@ -50,8 +46,7 @@ save outp outn fbp fbn cmo cmi bpf_out vcm xlna.vref
 save vbrk_p#branch vbrk_n#branch vbrk_cm#branch
 
 * newton fails on the pseudo-resistor nodes, so the operating point is the released stage
-* 100 ms after power-up, reached by a transient op; at reltol 1e-5, 5 us steps ended in nan at ff_hot
-* and 50 us steps were seen to pass there (doc/failures/simulator-nan.rst)
+* 100 ms after power-up, reached by a transient op with 50 us steps at every corner
 optran 0 0 0 50u 100m 0
 
 * operating point

@@ -3,15 +3,8 @@
 * the summing nodes integrate femtoamperes on 20 pF; the transient op keeps reltol at 1e-5
 .option reltol=1e-5
 
-* supply, vcm and electrode offset rise together from zero through one rc of 20 us, which the transient op
-* integrates. its own ramp (the last optran argument) does not scale the sources in its first time step, so
-* the first newton solve met the full supply with every node at zero, its iterates went to hundreds of volts,
-* and the kit's mos model, which has no voltage limiting, returned nan (doc/failures/simulator-nan.rst).
-* held by this rc, no iterate leaves the rails. the resistor is noiseless and the sources ideal, so the
-* ac and noise analyses see the same supplies as before
-vramp ramp_source 0 1
-rramp ramp_source ramp 20k noisy=0
-cramp ramp 0 1n
+* supply, vcm and electrode offset rise together
+.include rise.inc
 
 * the chain as it stands once released: header on, bias enabled, no boost, 46 dB, code 3
 esupply vdd 0 ramp 0 {vdd}

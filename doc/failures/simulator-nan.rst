@@ -62,7 +62,7 @@ schematic), with tools/osdi_trace.c and TRACE_LIMIT=0:
 So the first Newton solve of the transient op meets the full supply with the circuit at zero, whatever the ramp
 argument, and a far-off iterate there has no voltage limiting to stop it. The decks now raise the supply, vcm and
 the electrode offset themselves: each is an ideal controlled source that follows one node charged from 1 V through
-a noiseless 20 kohm resistor into 1 nF (benches/settled.inc, and the same in loops.sp and lna_loop.sp), so at the
+a noiseless 20 kohm resistor into 1 nF (benches/rise.inc, included by settled.inc, loops.sp and lna_loop.sp), so at the
 first step every node, the supplies included, starts at zero, and the transient integrates the 20 us rise. No
 Newton pass of the same sample 10 then leaves +-1.5 V. The analyses see ideal supplies as before, and the
 rise adds no noise source.
@@ -95,8 +95,8 @@ ff_hot) gives a figure, and ac, noise and loops pass at the three corners and ac
 left 10 of the 30 ss_cold samples failing in the set-reset latch.
 
 The smallest deck that still fails is the comparator's own block bench (``signoff sim benches/blocks/comp.toml
-comp_tran``, schematic), which is not part of CI. It stops with a timestep too small at 70 ms at tt, 94 ms at
-ss_cold and 87 ms at ff_hot, with the power-up capacitor and without it. Traced at tt, its operating point puts
+comp_tran``, schematic), which is not part of CI. With the power-up capacitor it stops with a timestep too small
+at 101 ms at tt, 94 ms at ss_cold and 87 ms at ff_hot, and without it at 70 ms at tt. Traced at tt, its operating point puts
 7.9e4 V on the bench's own nmos ``xln`` in the third pass and NaN in the sixth. Its strobe is still a plain pulse
 source without the edge breakpoints of the chain benches. It stands as comp-tran in signoff/pending.
 
