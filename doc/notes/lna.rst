@@ -156,6 +156,10 @@ which lies within both the ΔI of the worst samples and the
 solver's charge error above, so these runs do not separate the two. They stand in signoff/pending
 (``lna-mismatch``).
 
+The same three seeds were run again on the build of commit 438bb77 (copies of its CI wake deck at ff_hot with the
+kit's mismatch libraries, schematic), whose vdda clamp and comparator capacitor shift the chain's device draws
+once more. They read 26.4, 35.8 and 27.3 mV, all three over the 20 mV row.
+
 Noise
 -----
 
