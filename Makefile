@@ -3,11 +3,11 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
 CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
-.PHONY: all rtl cases netlists test check demo crossings trace clean
+.PHONY: all rtl logic cases netlists test check demo crossings trace clean
 
 all: netlists rtl cases
 
-rtl: build/rtl/seq.vvp
+rtl: build/rtl/seq.vvp build/rtl/aon.v build/rtl/logiccells.v build/rtl/logiccells_ones.v
 
 # icarus cannot read the kit's specify blocks, so the two cells that seq uses are copied out at build time
 build/rtl/kitcells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
@@ -21,6 +21,33 @@ build/rtl/kitcells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.
 
 build/rtl/seq.vvp: rtl/seq.sv build/rtl/kitcells.v
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv build/rtl/kitcells.v
+
+# cells and primitives of aon and seq for the logic benches, copied out as for kitcells.v
+LOGIC_CELLS := sg13g2_inv_1 sg13g2_and2_1 sg13g2_and3_1 sg13g2_dfrbpq_1 sg13g2_lgcp_1
+LOGIC_PRIMITIVES := ihp_latch ihp_dff_r
+
+# the second copy starts every sequential primitive at 1 for the reset test, because no testbench can set a primitive's state
+build/rtl/logiccells.v build/rtl/logiccells_ones.v &: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+	mkdir -p $(@D)
+	echo '`timescale 1ns / 1ps' > build/rtl/logiccells.v.tmp
+	for name in $(LOGIC_PRIMITIVES); do \
+	  sed -n "/^primitive $$name /,/^endprimitive/p" $(KIT_VERILOG)/sg13g2_udp.v; done >> build/rtl/logiccells.v.tmp
+	for name in $(LOGIC_CELLS); do \
+	  sed -n "/^module $$name /,/^endmodule/p" $(KIT_VERILOG)/sg13g2_stdcell.v \
+	  | sed '/specify/,/endspecify/d; s/delayed_//g'; done >> build/rtl/logiccells.v.tmp
+	for name in $(LOGIC_PRIMITIVES) $(LOGIC_CELLS); do \
+	  grep -Eq "^(primitive|module) $$name " build/rtl/logiccells.v.tmp || { echo "$$name missing from the kit" >&2; exit 1; }; done
+	sed "/^primitive /,/^endprimitive/s/^\(\s*\)table$$/\1initial q = 1'b1;\n&/" build/rtl/logiccells.v.tmp > build/rtl/logiccells_ones.v.tmp
+	test $$(grep -c "initial q = 1'b1;" build/rtl/logiccells_ones.v.tmp) -eq $(words $(LOGIC_PRIMITIVES))
+	mv build/rtl/logiccells_ones.v.tmp build/rtl/logiccells_ones.v
+	mv build/rtl/logiccells.v.tmp build/rtl/logiccells.v
+
+build/rtl/aon.v: spice/aon.spice python/sukfe/aon_verilog.py
+	mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m sukfe.aon_verilog spice/aon.spice $@
+
+logic: rtl
+	SIGNOFF_DIR=build/logic tests/logic/run.sh
 
 cases: tests/cases/ecg.inc build/cases/strobe.inc build/cases/enable.inc build/cases/clock140.inc build/cases/clock240.inc
 
