@@ -49,3 +49,36 @@ def test_clock_periods_and_half_high():
     assert falls[0] - rises[0] == pytest.approx(15.24e-6 + 20e-9, rel=1e-9)
     assert points[-1][1] == 0.0
     assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+
+
+def test_late_clock_starts_at_its_start_time():
+    rises = crossings(strobe.clock_points(2, start=1e-3), rising=True)
+    assert rises[0] == pytest.approx(1e-3 + 10e-9, abs=1e-12)
+    assert rises[1] - rises[0] == pytest.approx(30.518e-6, rel=1e-9)
+
+
+def test_ramp_points_follow_the_slope_with_fine_spacing_in_the_window():
+    ramp = 1e-3
+    points = strobe.ramp_points(ramp, start=0.3, window=(0.35, 1.0), step=0.2e-6, top=1.32)
+    vdd = 1.32
+    times = [t / vdd for t, _ in points]
+    assert points[0] == (0.0, 0.3)
+    assert points[1][1] == pytest.approx(0.35)
+    assert points[-1][1] == pytest.approx(1.0)
+    # every point lies on the line from 0.3 V rising at vdd / ramp
+    for (t, volts) in zip(times, [v for _, v in points]):
+        assert 0.3 + t * vdd / ramp == pytest.approx(volts, abs=1e-12)
+    # the window's points are no further apart than the step at the steepest slope
+    gaps = [later - earlier for earlier, later in zip(times[1:], times[2:])]
+    assert max(gaps) <= 0.2e-6 * (1 + 1e-9)
+    assert max(gaps) > 0.19e-6
+    assert all(gap > 0 for gap in gaps)
+
+
+def test_ramp_file_ends_at_vdd(tmp_path):
+    path = tmp_path / "ramp.inc"
+    strobe.write_ramp(path, 10e-6)
+    lines = path.read_text().splitlines()
+    assert lines[1] == "vsupply vdd 0 pwl("
+    assert lines[-2] == "+ {1e-05*(1-0.3/vdd)} {vdd}"
+    assert lines[-1] == "+ )"
