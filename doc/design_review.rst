@@ -24,12 +24,12 @@ First review
      - A sequencer on the switched supply is never reset while `en` is low and powers up in a random state, about half of which skips fast-settle.
      - serious
      - Two kit flip-flops in aon on vdd synchronise `en` and are cleared while it is low. Their output holds seq in reset for two clk32k edges.
-     - detect and wake benches run the aon flip-flops as transistors and seq in Icarus through d_cosim. The Icarus reset test is pending (``logic-reset-test``).
+     - detect and wake benches run the aon flip-flops as transistors and seq in Icarus through d_cosim. The reset test (tests/logic/reset_tb.sv, bench ``logic``, row logic_reset) runs aon on the kit's cell models with seq from unknown and from all ones with `en` high, the power-on reset as its only reset.
    * - R3
      - A step table read as written drops `bias_en` after settle, so the chain loses its bias.
      - serious
      - `bias_en` is high from the bias step until `en` falls. seq registers it high in every later step.
-     - detect and wake benches; the self-checking logic bench is pending (``logic-bench``).
+     - detect and wake benches; the self-checking bench (tests/logic/seq_tb.sv, bench ``logic``, row logic_bench) checks `bias_en` in every step and until `en` falls.
    * - R4
      - The common-mode load of the low-noise stage is about 1.3 pF per side, not 4.4 pF, so a CMFB loop set for the heavier load keeps about 27 degrees.
      - serious
@@ -66,8 +66,8 @@ Second review
    * - S1
      - A battery connected with `en` already high never clears the aon flip-flops. If both power up at 1, seq is never reset and may start in its done state, with no fast-settle.
      - serious
-     - A small power-on reset that clears the aon flip-flops as well as `en` low, with the reset test starting aon from all ones with `en` high, and a vdd-ramp run.
-     - Not built. Listed as ``aon-power-on-reset`` in signoff/pending.
+     - A power-on reset in aon (spice/por.spice) on vdd, joined with `en` by an and gate, that clears the aon flip-flops until vdd passes 0.43 to 0.99 V and then draws only leakage (doc/notes/por.rst).
+     - Benches ``por_10us``, ``por_1ms`` and ``por_10ms`` at every corner (rows por_clear_*, por_sequence_10us, por_start_*): vdd ramped with `en` tied high from both flip-flops at 1, transistors with seq in Icarus. The reset's own bench, benches/blocks/por.toml, from 0 V with 20 mismatch samples per corner outside CI. The Icarus reset test (row logic_reset).
    * - S2
      - At ss_cold the bandpass time constant is about one 32-cycle window. When fast-settle falls the bias also drops eight times, the second-stage gate moves by about 63 mV, and the step is still about 23 mV when the gain stage is released, so aout is about 46 mV off.
      - serious

@@ -39,10 +39,13 @@ done, while ``dec`` toggles every 41 us. Each unknown sample counts, as does any
 which ``ready`` never rises stops with an error, so the bench gives no figure. ``unknown_outputs`` is the sum over the
 two runs.
 
-Note that the two aon flip-flops do not keep their start value of 1 through time zero. Icarus settles every net from
-unknown at time zero, and the flip-flop's clock input settles one gate ahead of its clear, which the kit's table reads
-as an unknown clock edge. The power-on reset then clears them, from unknown. The run from all ones therefore differs
-from the run from unknown in seq's counter, its output registers and its clock-gate latch.
+clk32k is undefined until 1 ns, so the clear reaches aon's two flip-flops ahead of the first clock transition. In
+the run from all ones their primitives start at 1 by their initial statement and the clear takes them to 0 within
+time zero, before any display can read them, so the run itself cannot show them at 1. A copy of the run from all
+ones with ``por_b`` held high, run by hand and not committed, gave unknown outputs from 1 ns on, because the first
+flip-flop's data input, tied high, also settles from unknown at time zero while its clock is undefined. The test
+therefore fails when the power-on reset is missing. The run from all ones differs from the run from unknown mainly in
+seq's counter, its output registers and its clock-gate latch.
 
 Sequencer bench
 ---------------

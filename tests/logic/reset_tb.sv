@@ -10,7 +10,8 @@ module reset_tb;
     localparam int LAST_EDGE = 2 * 140;
 
     reg en = 1'b1;
-    reg clk32k = 1'b0;
+    // clk32k is undefined until 1 ns, so the clear reaches the flip-flops ahead of the first clock transition
+    reg clk32k;
     reg dec = 1'b0;
     reg por_b = 1'b0;
 
@@ -46,6 +47,7 @@ module reset_tb;
         #(POR_WIDTH) por_b = 1'b1;
     end
 
+    initial #1 clk32k = 1'b0;
     always #(HALF_PERIOD) clk32k = !clk32k;
     always #(DEC_HALF_PERIOD) dec = !dec;
 
