@@ -141,3 +141,8 @@ doc/notes/run-time.rst show.
 - The supply rise of the small-signal benches above, with reltol=1e-5 in their transient op (settled.inc,
   loops.sp, lna_loop.sp) and one step at every corner: 1 us in the ac, noise and cmrr benches and 50 us in both
   loop benches.
+- The power-on reset's release is a regenerative edge at a time that no source marks. The benches that ramp vdd
+  through it (por_1ms, por_10ms and the reset's own bench) hold every step to 0.2 us, and por_10us has breakpoints
+  0.2 us apart from 0.35 to 1 V. With 1 or 2 us steps one in 20 to 60 mismatch runs of the reset alone ended
+  with a timestep too small at the release (doc/failures/por-power-up.rst). The chain benches raise vdd in 20 us
+  at the start, where the steps are short.
