@@ -167,7 +167,7 @@ simulated to check the leakage that its notes report. The plan was changed where
    * - B1
      - The plan built aon from two kit flip-flops (sg13g2_dfrbp_1). At ff_hot each leaks 12.3 to 13.3 nA when static and the pair drew 61.2 nA with the clock running, against the 15 nA share of aon, so supply_sleep read 63.75 nA against 50.
      - serious
-     - The synchroniser's clock passes an and gate that is open only while ``en`` is high, since the flip-flops are held cleared while it is low, and the flip-flops are the q-only sg13g2_dfrbpq_1. The sleep bench then read 37.98 nA at ff_hot, 35.58 nA of it in aon (schematic). An aon of its own transistors read 7.80 nA but made the detection and wake benches end in NaN at clock edges, so it is not in the design.
+     - The synchroniser's clock passes an and gate that is open only while ``en`` is high, since the flip-flops are held cleared while it is low, and the flip-flops are the q-only sg13g2_dfrbpq_1. The sleep bench then read 37.98 nA at ff_hot, 35.58 nA of it in aon (schematic), and 43.29 nA and 40.89 nA once the power-on reset and its and gate were added. An aon of its own transistors read 7.80 nA but made the detection and wake benches end in NaN at clock edges, so it is not in the design.
      - benches/blocks/sleep.sp (share of each block) and supply_sleep at every corner of signoff/sukfe.toml; doc/failures/sleep-current.rst. The aon share, still over its 15 nA line, is listed as ``aon-sleep-share`` in signoff/pending.
    * - B2
      - vdda floated while powered down, where the header's leakage met the leakage of the chain. At ss_cold a Newton step in the supply and detection benches moved that whole domain to hundreds of volts before ``en`` and the runs ended in NaN.

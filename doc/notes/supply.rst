@@ -33,19 +33,22 @@ Powered-down current
 The sleep bench (``benches/blocks/sleep.sp``, run with ``signoff sim benches/blocks/sleep.toml sleep --corner C``)
 holds a copy of the top level with a zero-volt source on every supply pin and on each block that vcm reaches. It
 starts from the power-down state of the supply bench, runs the clock throughout, and averages over the asleep
-window of the supply bench (the 16 clock periods before 2 ms) under chgtol=1e-16 and trtol=1. Schematic figures:
+window of the supply bench (the 16 clock periods before 2 ms) under chgtol=1e-16 and trtol=1. Schematic figures,
+with aon holding the power-on reset and the and gate that joins it to ``en`` (runs of the tree of 4c5629e):
 
 ==========  ========  ===========  ========  ========  ========
 Corner      total     aon          header    vcm       vdda
 ==========  ========  ===========  ========  ========  ========
-ff_hot      37.98 nA  35.58 nA     1.34 nA   1.00 nA   -0.49 nA
-tt          1.47 nA   1.09 nA      0.04 nA   0.22 nA   -1.27 nA
+ff_hot      43.29 nA  40.89 nA     1.34 nA   1.00 nA   -0.49 nA
+tt          1.64 nA   1.26 nA      0.04 nA   0.22 nA   -1.27 nA
 share       50 nA     15 nA        15 nA     5 nA
 ==========  ========  ===========  ========  ========  ========
 
 The vdda column is what the chain returns through the clamp as its capacitors discharge. supply_sleep is met,
 but aon is over its share. Each kit flip-flop leaks 11.4 to 13.3 nA at ff_hot when static, so two of them exceed
-15 nA whatever the rest of the block does.
+15 nA whatever the rest of the block does. Before the power-on reset was added the bench read 37.98 nA in all and
+35.58 nA in aon at ff_hot. The reset's own bench reads 1.46 nA at ff_hot once released (doc/notes/por.rst), and the
+rest of the 5.3 nA that aon gained is the kit and gate.
 
 The first build clocked the flip-flops while powered down. They then drew about 29 nA more than static, most of it
 while each 20 ns clock edge passed the cells' clock inverters, and the sleep bench read 63.5 nA at ff_hot, 61.2 nA
