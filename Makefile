@@ -9,20 +9,11 @@ all: netlists rtl cases
 
 rtl: build/rtl/seq.vvp build/rtl/aon.v build/rtl/logiccells.v build/rtl/logiccells_ones.v
 
-# icarus cannot read the kit's specify blocks, so the two cells that seq uses are copied out at build time
-build/rtl/kitcells.v: $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
-	mkdir -p $(@D)
-	echo '`timescale 1ns / 1ps' > $@.tmp
-	sed -n '/^primitive ihp_latch /,/^endprimitive/p' $(KIT_VERILOG)/sg13g2_udp.v >> $@.tmp
-	sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $(KIT_VERILOG)/sg13g2_stdcell.v \
-	  | sed '/specify/,/endspecify/d; s/delayed_//g' >> $@.tmp
-	grep -q 'module sg13g2_lgcp_1' $@.tmp
-	mv $@.tmp $@
+build/rtl/seq.vvp: rtl/seq.sv build/rtl/logiccells.v
+	iverilog -g2012 -Wall -s seq -o $@ rtl/seq.sv build/rtl/logiccells.v
 
-build/rtl/seq.vvp: rtl/seq.sv build/rtl/kitcells.v
-	iverilog -g2012 -Wall -o $@ rtl/seq.sv build/rtl/kitcells.v
-
-# cells and primitives of aon and seq for the logic benches, copied out as for kitcells.v
+# icarus cannot read the kit's specify blocks, so the cells and primitives of aon and seq are copied out at build
+# time, for the logic benches and for seq.vvp in d_cosim
 LOGIC_CELLS := sg13g2_inv_1 sg13g2_and2_1 sg13g2_and3_1 sg13g2_dfrbpq_1 sg13g2_lgcp_1
 LOGIC_PRIMITIVES := ihp_latch ihp_dff_r
 

@@ -10,7 +10,7 @@ instance (``por``) becomes the module input ``por_b``. Port directions follow fr
 output is an output. The generator stops with an error on a cell that is not in the kit's SPICE and Verilog views, on
 a line it cannot read, on a supply pin on a signal node, on a net with two drivers and on a missing kit file.
 
-The kit cells come from the kit's own Verilog models with their specify blocks removed, as for ``kitcells.v``. One
+The kit cells come from the kit's own Verilog models with their specify blocks removed. One
 make rule writes two copies, ``build/rtl/logiccells.v`` and ``build/rtl/logiccells_ones.v``. In the second every
 sequential primitive (``ihp_dff_r`` of the flip-flops and ``ihp_latch`` of the clock gate) starts at 1. The models
 have no delay, so ``tests/logic/logic_top.sv`` passes ``rst_n`` to seq 1 ns late, as the flip-flop and the bridge do
