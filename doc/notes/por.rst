@@ -90,8 +90,9 @@ ss_cold   0.975, 0.923, 0.921       0                         3.905             
 ff_hot    0.506, 0.433, 0.430       0                         3.879                1, 1
 ========= ========================= ========================= ==================== ===================
 
-The CI run of 4c5629e gave the same figures. At release the two flip-flops read at most 26 uV. The 1 ms and 10 ms decks take 15 s and 65 s of CPU at each
-corner and the 10 us deck 70 s, most of it in the 0.2 us steps and in the clock edges.
+The CI run of 4c5629e gave the same figures. At release the two flip-flops read at most 26 uV. The 1 ms and 10 ms decks took 13 to 16 s and 63 to 66 s of wall
+time at each corner and the 10 us deck 65 to 72 s, one thread each with eight runs sharing the machine, most of it in
+the 0.2 us steps and in the clock edges.
 
 The release is a regenerative edge. With steps of 1 or 2 us the kit's PSP model, which has no voltage limiting,
 took Newton iterates to tens of volts and then NaN in one of 20 to 60 runs with mismatch, as in
