@@ -118,4 +118,4 @@ The CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit 4c5629e with
 | faults (startup at three corners and logic, patched) | 4 | 3 s in all | |
 | lna_loop (signoff/lna.toml) | 1 | 14 s for its three corners | |
 
-The whole CI is within its 30 minutes and its 7,200 s of CPU on this run, though the CI run of 438bb77 took 7,326 s with fewer benches, so the CPU figure moves with the machine's load. The detection, wake, cmrr and supply benches are over their own budgets, and loops is over its own while sharing the machine; that stands in signoff/pending as ci-budget.
+A second CI run, on a fresh clone of 9ed2208 after the logic cells' make rule was merged with seq's, gave the same figures, digit for digit, in 1292 s wall and 7,073 s user CPU. The whole CI is within its 30 minutes and its 7,200 s of CPU on both runs, though the CI run of 438bb77 took 7,326 s with fewer benches, so the CPU figure moves with the machine's load. The detection, wake, cmrr and supply benches are over their own budgets, and loops is over its own while sharing the machine; that stands in signoff/pending as ci-budget.
