@@ -15,6 +15,16 @@ all 30 samples at ss_cold. 27 of them are below 60 dB, the least 37.77 dB (sampl
 the next: adding the vdda clamp, which is off in this bench, moved single samples by up to 24 dB at tt as well as
 at ss_cold, because each device added to the netlist shifts the mismatch draws of every device after it.
 
-Cause: not found. At ss_cold the low-noise stage's tail sits 27 mV from vdda (doc/crossings.rst), so its pair
-has little headroom for a common-mode swing, which would let common mode turn into differential signal through
-mismatch, but this has not been shown. Fix: none yet; listed as cmrr-ss-cold in signoff/pending.
+Cause: the low-noise stage turns common mode into a differential signal, because its tail current source sits at
+the edge of saturation at ss_cold. A copy of the cmrr deck that also reads the inner nodes at 50 Hz was run on the
+build of commit 920a9b1 (`signoff sim` of that copy at ss_cold with 30 samples, schematic, 5 ms transient op). At
+its operating point the summing nodes sit at 0.66 to 0.70 V and the tail 57 to 101 mV below vdda, about four
+thermal voltages at 0 °C, where a weak-inversion source has lost most of its output resistance. The tail then
+follows the summing nodes' common mode by only -0.4 to -2.8 dB, so a 50 Hz common mode moves the pair's current,
+and the pair's and folding sinks' mismatch turns that into a differential output. The differential output of the
+low-noise stage per unit of input common mode reads -57 to -10 dB over the samples (-10.1 dB in sample 22), and
+the chain's gain of 8 after the stage accounts for the common-mode gain at aout (+7.7 dB in sample 22). The
+outputs' common mode itself follows the input common mode at -17 to -1.4 dB, but the bandpass stage rejects that
+well: the sample with the least conversion in the low-noise stage reads 84.4 dB.
+
+Fix: none yet; listed as cmrr-ss-cold in signoff/pending.
