@@ -13,7 +13,7 @@ set num_threads=1
 * and with them on, an analysis after the first one takes every node at zero without a message,
 * so each deck runs one analysis
 * one step at every corner; the supplies rise through the rc of settled.inc
-optran 0 0 0 1u 10m 0
+optran 0 0 0 1u 12m 0
 save aout vcm
 ac dec 20 1e-6 10k
 meas ac gain_10hz_db find vdb(aout) at=10

@@ -24,7 +24,7 @@ set num_threads=1
 * transient op as in ac.sp but over 5 ms, since the common-mode gain needs no settled pseudo-resistor levels:
 * against 10 ms sample 1 moved by 0.19 dB, sample 3 by under 0.01 dB, the least figure from 66.3 to 66.27 dB,
 * and the same six samples ended in nan at both, before the supplies rose through the rc of settled.inc
-optran 0 0 0 1u 5m 0
+optran 0 0 0 1u 7m 0
 save aout vcm ecgp ecgn
 ac lin 3 48 50
 let differential_in = v(ecgp) - v(ecgn)

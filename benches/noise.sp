@@ -8,7 +8,7 @@ vecg ecgp ecgn dc 0 ac 1
 set num_threads=1
 * transient op as in ac.sp, for the same reasons
 * one step at every corner; the supplies rise through the rc of settled.inc
-optran 0 0 0 1u 10m 0
+optran 0 0 0 1u 12m 0
 noise v(aout, vcm) vecg dec 20 0.5 150 1
 setplot noise2
 let input_uvrms = 1e6 * inoise_total

@@ -14,12 +14,12 @@ xmb2 cmo vref sb sb sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmx dump dump vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmy cmo cmo vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
-* settling level, near the gate-current balance level of the input pair at every corner
+* settling level, within 8 mV of the input pair's dc balance level at tt, ss_cold and ff_hot
 * a pmos over an nmos diode falls from ss_cold to ff_hot as the balance level does, where a level taken
-* from vdda would rise
+* from vdda would rise; the pmos well sits on its gate, as the pair's wells sit on cms
 xmps pre ib vdda vdda sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpp nx nx pre pre sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpn nx nx vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpp nx nx pre nx sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpn nx nx vss vss sg13_lv_nmos w=0.7u l=4u as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * target: the settling level while fs is high, then the summing-node common mode
 * after the release the outputs follow the summing nodes, so the pseudo-resistors carry no common-mode current

@@ -5,20 +5,23 @@ xmpb ib ib vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * tail, three units: two for the pair, one for the replica
 xmt tail ib vdda vdda sg13_lv_pmos w=3u l=4u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
 
-* input pair, 50 nA each, wells on the tail
-* small and short: the gate currents set the summing-node level, and their differential part, gate conductance
-* times offset, must stay near 20 fA at ff_hot; a short channel keeps the channel tunnelling and the balance level low
-xm1 foldn inp tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2 foldp inn tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* input pair, 50 nA each, wells on cms
+* the summing nodes settle where source-overlap tunnelling (set by vsg) meets drain-overlap tunnelling (set by the
+* gate-to-drain voltage), so the tail sits about two vsg above the folding node; 6u at 50 nA and wells
+* forward-biased by one vsg lower vsg, and with it the balance level, for 100 mV of tail headroom at ss_cold (4u
+* starves the tail there); the differential gate current grows with w/l, so w goes no further
+* the channel stays short to keep the channel tunnelling small
+xm1 foldn inp tail cms sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm2 foldp inn tail cms sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * replica of an input device, hung from the tail, its gate on cms
 * a follower holds its drain one pmos vsg below cms, near the folding level where the pair's drains sit, and
 * moves cms until the replica carries its 50 nA, so cms is the summing nodes' common mode
-xmr rd cms tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmr rd cms tail cms sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmrs1 rd nb nr1 vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmrs2 nr1 nb nr2 vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmrs3 nr2 nb vss vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xmrf vss rd cms cms sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrf vss rd cms cms sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmrb cms ib vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fixed folding sinks, 100 nA, stacks of four 1u/10u fingers over the nb stack of two

@@ -60,6 +60,62 @@ let lna_fold_v = v(xdut.xota.foldp)
 let lna_tail_headroom_v = v(vdda) - v(xdut.xota.tail)
 print lna_sum_p_v lna_sum_n_v lna_out_cm_v lna_out_diff_mv lna_cms_v lna_fold_v lna_tail_headroom_v
 
+* saturation margin, |vds| less psp's vdss, of every device that must be saturated
+* a series stack is judged as one long device, from its top drain to its bottom source against the top
+* device's vdss; diodes are saturated by their connection, and the triode stack under the cascode replica and
+* the switches are left out
+set pmos_devices = ( xota.xmt xota.xm1 xota.xm2 xota.xmr xota.xmrf xota.xmrb xota.xmqp xota.xmqn xota.xmpn xota.xmpc )
+set pmos_devices = ( $pmos_devices xcm.xmta xcm.xmtb xcm.xma1 xcm.xma2 xcm.xmb1 xcm.xmb2 xcm.xmps )
+set nmos_devices = ( xota.xmcp xota.xmcn xota.xmnp xota.xmnn )
+let lna_sat_margin_mv = 1e6
+let lna_sat_devices = 0
+set sat_worst = none
+foreach device $pmos_devices
+  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss]))
+  let lna_sat_devices = lna_sat_devices + 1
+  if margin lt lna_sat_margin_mv
+    let lna_sat_margin_mv = margin
+    set sat_worst = $device
+  end
+end
+foreach device $nmos_devices
+  let margin = 1e3*(abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss]))
+  let lna_sat_devices = lna_sat_devices + 1
+  if margin lt lna_sat_margin_mv
+    let lna_sat_margin_mv = margin
+    set sat_worst = $device
+  end
+end
+
+* stacks: top device, its drain and the bottom source
+let stack_vds = vector(12)
+let stack_vdss = vector(12)
+let stack_vds[0] = v(vdda) - v(xdut.xota.topp)
+let stack_vdss[0] = @n.xdut.xota.xmhp1a.nsg13_lv_pmos[vdss]
+let stack_vds[1] = v(vdda) - v(xdut.xota.topn)
+let stack_vdss[1] = @n.xdut.xota.xmhn1a.nsg13_lv_pmos[vdss]
+let stack_vds[2] = v(xdut.xota.foldp)
+let stack_vdss[2] = @n.xdut.xota.xmsp1.nsg13_lv_nmos[vdss]
+let stack_vds[3] = v(xdut.xota.foldn)
+let stack_vdss[3] = @n.xdut.xota.xmsn1.nsg13_lv_nmos[vdss]
+let stack_vds[4] = v(xdut.xota.rd)
+let stack_vdss[4] = @n.xdut.xota.xmrs1.nsg13_lv_nmos[vdss]
+let stack_vds[5] = v(xdut.xota.vbp)
+let stack_vdss[5] = @n.xdut.xota.xme1.nsg13_lv_nmos[vdss]
+set stacks = ( xota.xmhp xota.xmhn xota.xmsp xota.xmsn xota.xmrs xota.xme )
+let index = 0
+foreach stack $stacks
+  let margin = 1e3*(abs(stack_vds[index]) - abs(stack_vdss[index]))
+  let lna_sat_devices = lna_sat_devices + 1
+  if margin lt lna_sat_margin_mv
+    let lna_sat_margin_mv = margin
+    set sat_worst = $stack
+  end
+  let index = index + 1
+end
+print lna_sat_margin_mv lna_sat_devices
+echo least saturation margin in $sat_worst
+
 ac dec 20 1e-6 1e6
 let gain_db = vdb(outp, outn)
 meas ac lna_op_gain_10hz_db find gain_db at=10

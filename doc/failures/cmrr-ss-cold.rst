@@ -27,4 +27,5 @@ the chain's gain of 8 after the stage accounts for the common-mode gain at aout 
 outputs' common mode itself follows the input common mode at -17 to -1.4 dB, but the bandpass stage rejects that
 well: the sample with the least conversion in the low-noise stage reads 84.4 dB.
 
-Fix: none yet; listed as cmrr-ss-cold in signoff/pending.
+Fix: the input pair is 6/0.5 µm with its wells on cms, which lowers its Vsg and with it the summing nodes' balance
+level, so the tail keeps more than 100 mV at every corner (doc/notes/lna.rst).
