@@ -6,15 +6,17 @@ vecg ecgp ecgn dc 0 ac 1
 
 .control
 set num_threads=1
-* the pseudo-resistor nodes defeat newton at every corner, so the operating point is the released
-* chain 10 ms after a 20 us supply rise, as in use soon after a wake-up, reached by a transient op
-* with steps of a few us (50 us steps ended in nan before the supplies rose through an rc).
+* the pseudo-resistor nodes defeat newton at every corner, so the operating point is reached by a transient op:
+* the supplies rise through the rc of settled.inc, the stages are released in chain order, and the sweep
+* linearises 10.5 ms after the low-noise release, with steps of a few us (50 us steps ended in nan before the
+* supplies rose through an rc). the summing nodes are released at the settling level, within 10 mV of their dc
+* balance at tt, ss_cold and ff_hot, so this point stands for the stage's dc point; the deck prints the summing-node
+* level and the tail headroom that it linearised at
 * the leading zeros go straight to the transient op: newton, gmin and source stepping fail anyway,
 * and with them on, an analysis after the first one takes every node at zero without a message,
 * so each deck runs one analysis
-* one step at every corner; the supplies rise through the rc of settled.inc
 optran 0 0 0 1u 12m 0
-save aout vcm
+save aout vcm vdda xdut.xlna.sump xdut.xlna.sumn xdut.xlna.xota.tail
 ac dec 20 1e-6 10k
 meas ac gain_10hz_db find vdb(aout) at=10
 meas ac phase_10hz_rad find vp(aout) at=10
@@ -27,6 +29,8 @@ print phase_10hz_deg
 * operating point that the sweep linearised about
 setplot op1
 let aout_op_offset_mv = (v(aout) - v(vcm))*1000
-print aout_op_offset_mv
+let lna_sum_op_v = (v(xdut.xlna.sump) + v(xdut.xlna.sumn))/2
+let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota.tail)
+print aout_op_offset_mv lna_sum_op_v lna_tail_headroom_op_v
 .endc
 .end

@@ -21,11 +21,10 @@ eecg ecgp ecgn dmn 0 1
 
 .control
 set num_threads=1
-* transient op as in ac.sp but over 5 ms, since the common-mode gain needs no settled pseudo-resistor levels:
-* against 10 ms sample 1 moved by 0.19 dB, sample 3 by under 0.01 dB, the least figure from 66.3 to 66.27 dB,
-* and the same six samples ended in nan at both, before the supplies rose through the rc of settled.inc
+* transient op as in ac.sp, linearised 5.5 ms after the low-noise release, since the common-mode gain needs no
+* settled pseudo-resistor levels of the later stages
 optran 0 0 0 1u 7m 0
-save aout vcm ecgp ecgn
+save aout vcm ecgp ecgn vdda xdut.xlna.sump xdut.xlna.sumn xdut.xlna.xota.tail
 ac lin 3 48 50
 let differential_in = v(ecgp) - v(ecgn)
 let differential_49hz_db = db(mag(v(aout)[1]) / mag(differential_in[1]))
@@ -37,6 +36,8 @@ print differential_49hz_db common_50hz_db leak_50hz_db cmrr_50hz_db
 * operating point that the sweep linearised about
 setplot op1
 let aout_op_offset_mv = (v(aout) - v(vcm))*1000
-print aout_op_offset_mv
+let lna_sum_op_v = (v(xdut.xlna.sump) + v(xdut.xlna.sumn))/2
+let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota.tail)
+print aout_op_offset_mv lna_sum_op_v lna_tail_headroom_op_v
 .endc
 .end

@@ -6,8 +6,7 @@ vecg ecgp ecgn dc 0 ac 1
 
 .control
 set num_threads=1
-* transient op as in ac.sp, for the same reasons
-* one step at every corner; the supplies rise through the rc of settled.inc
+* transient op as in ac.sp, linearised 10.5 ms after the low-noise release, for the same reasons
 optran 0 0 0 1u 12m 0
 noise v(aout, vcm) vecg dec 20 0.5 150 1
 setplot noise2
@@ -94,5 +93,11 @@ end
 
 let rest_uvrms = 1e6 * sqrt(rest)
 print input_uvrms output_uvrms pair_gate_uvrms pair_flicker_uvrms pair_channel_uvrms pseudores_uvrms poly_uvrms rest_uvrms
+
+* operating point that the analysis linearised about
+setplot op1
+let lna_sum_op_v = (v(xdut.xlna.sump) + v(xdut.xlna.sumn))/2
+let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota.tail)
+print lna_sum_op_v lna_tail_headroom_op_v
 .endc
 .end

@@ -9,6 +9,11 @@ iota ib_ota 0 pwl(0 0 50u 50n)
 icm ib_cm 0 pwl(0 0 50u 25n)
 ipr ib_pr 0 pwl(0 0 50u 5n)
 
+* bias wires, as estimated in the chain; without them the first step from uic failed at tt
+cwo ib_ota 0 20f
+cwc ib_cm 0 20f
+cwr ib_pr 0 20f
+
 * fast-settle follows vdda until its release, where the sequencer releases the low-noise stage
 vfs fs 0 pwl(0 0 50u {vdd} {t_release} {vdd} {t_release+1u} 0)
 
