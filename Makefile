@@ -40,7 +40,7 @@ build/rtl/aon.v: spice/aon.spice python/sukfe/aon_verilog.py
 logic: rtl
 	SIGNOFF_DIR=build/logic tests/logic/run.sh
 
-cases: tests/cases/ecg.inc build/cases/strobe.inc build/cases/enable.inc build/cases/clock140.inc build/cases/clock240.inc \
+cases: tests/cases/ecg.inc build/cases/strobe.inc build/cases/strobe_50ms.inc build/cases/enable.inc build/cases/clock140.inc build/cases/clock240.inc \
   build/cases/ramp_10us.inc \
   build/cases/late_clock_1ms.inc build/cases/late_clock_10ms.inc
 
@@ -52,6 +52,11 @@ spice/dac.spice: spice/dac_gen.py
 build/cases/strobe.inc: python/sukfe/strobe.py
 	mkdir -p $(@D)
 	PYTHONPATH=python $(PYTHON) -m sukfe.strobe $@ --duration 0.6
+
+# strobe of the long wake deck, stopped after 50 ms so the run can take 100 us steps
+build/cases/strobe_50ms.inc: python/sukfe/strobe.py
+	mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m sukfe.strobe $@ --duration 0.05
 
 build/cases/enable.inc: python/sukfe/strobe.py
 	mkdir -p $(@D)
