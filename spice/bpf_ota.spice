@@ -17,12 +17,16 @@ xnt tail nb vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xna d1 inn tail vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnb d2 inp tail vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* mirror load, wide and short for a small vsg and input headroom
-xpl1 d1 d1 vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpl2 d2 d1 vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* mirror load
+* narrow and long so that its vsd stays above 4 ut at ff_hot (0.25 v there); at 4/1 um it sat at 83 mv, the first
+* stage lost most of its gain, and 0.9 mv of offset with the pseudo-resistors' far-end sensitivity moved out by 18 mv
+* within 4 s of release. the drains also sit 0.15 v lower, which cuts the pair's gate-drain tunnelling 2.4 times
+xpl1 d1 d1 vdda vdda sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpl2 d2 d1 vdda vdda sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* second stage, 16 load widths against 8 sink units for 20 na
-xpo out d2 vdda vdda sg13_lv_pmos w=64u l=1u ng=8 as=21.76p ad=21.76p ps=133.4u pd=133.4u
+* second stage, 16 load fingers against 8 sink units for 20 na
+* each finger a copy of a load finger, so d2 sits on d1 and both inputs leak alike
+xpo out d2 vdda vdda sg13_lv_pmos w=4.8u l=10u ng=16 as=1.632p ad=1.632p ps=20.48u pd=20.48u
 xno out nb vss vss sg13_lv_nmos w=8u l=8u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
 
 * miller cap, sized for kT/C noise, bottom plate on the driven output
