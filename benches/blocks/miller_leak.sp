@@ -55,14 +55,23 @@ let pga_d1_v = v(xpga.d1)
 print bpf_node_release_fa pga_node_release_fa bpf_offset_release_uv pga_offset_release_uv
 print bpf_drains_release_mv pga_drains_release_mv bpf_d1_v pga_d1_v
 
-* dc level of each floating input against vcm: where the net current into it is zero
-dc vbpf -0.2 0.4 2m
+* dc level of each floating input against vcm, where the net current into it is zero, the follower error there,
+* and the highest input level at which the follower stays within 1 mV
+dc vbpf -0.2 0.7 2m
 let bpf_node_fa = 1e15*vbpf#branch
 let bpf_level = 1e3*(v(bpf_in) - v(vcm))
+let bpf_error_mv = 1e3*(v(bpf_out) - v(bpf_in))
+let bpf_error_size_mv = abs(bpf_error_mv)
 meas dc bpf_dc_level_mv find bpf_level when bpf_node_fa=0
-dc vpga -0.2 0.4 2m
+meas dc bpf_error_at_dc_mv find bpf_error_mv when bpf_node_fa=0
+meas dc bpf_top_mv find bpf_level when bpf_error_size_mv=1 rise=last
+dc vpga -0.2 0.7 2m
 let pga_node_fa = 1e15*vpga#branch
 let pga_level = 1e3*(v(pga_in) - v(vcm))
+let pga_error_mv = 1e3*(v(pga_out) - v(pga_in))
+let pga_error_size_mv = abs(pga_error_mv)
 meas dc pga_dc_level_mv find pga_level when pga_node_fa=0
+meas dc pga_error_at_dc_mv find pga_error_mv when pga_node_fa=0
+meas dc pga_top_mv find pga_level when pga_error_size_mv=1 rise=last
 .endc
 .end
