@@ -17,10 +17,9 @@ xnt tail nb vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xna d1 inn tail vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnb d2 inp tail vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* mirror load
-* narrow and long so that its vsd stays above 4 ut at ff_hot (0.25 v there); at 4/1 um it sat at 83 mv, the first
-* stage lost most of its gain, and 0.9 mv of offset with the pseudo-resistors' far-end sensitivity moved out by 18 mv
-* within 4 s of release. the drains also sit 0.15 v lower, which cuts the pair's gate-drain tunnelling 2.4 times
+* mirror load, narrow and long so it stays saturated at ff_hot (vsd 0.23 v)
+* at 4/1 um it sat at 83 mv there, and the offset that left let out drift by 18 mv within 4 s of release. the drains
+* also sit 0.15 v lower, which cuts the pair's gate tunnelling 2.4 times
 xpl1 d1 d1 vdda vdda sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpl2 d2 d1 vdda vdda sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

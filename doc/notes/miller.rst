@@ -35,3 +35,12 @@ Output step when the boost ends
 When the bias drops eight times, the second-stage gate must rise by about n·UT·ln 8 and the output jumps by 55 to 67 mV.
 If the pseudo-resistors open at the same moment, the bandpass output is still 7.5 mV from vcm 1 ms later at ss_cold.
 Ending the boost 1 ms before fast-settle falls leaves a release step under 1.3 mV at tt and ss_cold.
+
+Bandpass mirror load
+--------------------
+
+The wide, short load left the bandpass OTA's first stage with little gain at ff_hot, and the stage drifted by 18 mV within 4 s of release (doc/failures/bandpass-drift-ff-hot.rst).
+Its load is now 0.3/10 µm and its second-stage PMOS 16 fingers of the same size, so the load stays saturated at every corner.
+The follower keeps within 1 mV up to 361 mV above vcm at ss_cold, where its floating inputs settle 68 mV above vcm (miller_leak, schematic).
+The boost-end step of the bandpass output grew to 75 to 81 mV in bpf_gap and has settled by the release.
+The gain stage keeps the wide, short load.
