@@ -40,7 +40,7 @@ benches/blocks/miller.toml BENCH --corner tt,ss_cold,ff_hot`). In miller_drift t
 power-up, and its times count from that release. miller_leak holds each OTA as a follower with its non-inverting
 input driven from a source against vcm and returned to vcm by the stage's pseudo-resistors. The chain figures
 come from `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, `signoff sim signoff/sukfe.toml
-wake --corner ff_hot` and `signoff sim signoff/sukfe.toml ac loops --corner tt,ss_cold,ff_hot`.
+wake --corner tt,ss_cold,ff_hot` and `signoff sim signoff/sukfe.toml ac --corner tt,ss_cold,ff_hot`, run again for loops.
 
 =======================================================  =======  =========  =====
 Figure                                                   Corner   Before     After
@@ -51,6 +51,8 @@ aout from vcm at 2 s (wake_long, mV)                     ff_hot   −9.23      +
 aout from vcm at 4 s (wake_long, mV)                     ff_hot   −21.15     +0.99
 largest aout excursion, 4 ms to 4 s (wake_long, mV)      ff_hot   21.17      6.46
 wake (mV)                                                ff_hot   6.75 (CI)  6.45
+wake (mV)                                                tt       4.56 (CI)  4.49
+wake (mV)                                                ss_cold  3.17 (CI)  3.13
 bandpass output at 4 s (miller_drift, mV)                ff_hot   +18.13     −1.51
 bandpass output at 4 s (miller_drift, mV)                tt       −2.24      −1.29
 bandpass output at 4 s (miller_drift, mV)                ss_cold  −3.12      −4.50
@@ -67,7 +69,7 @@ band_low (ac, Hz), worst                                 ff_hot   0.067      0.0
 band_high (ac, Hz), worst                                ss_cold  186.6      186.4
 =======================================================  =======  =========  =====
 
-The wake figure before the fix is the CI run of 4c5629e, and the rest are from runs made for this note. The
+The wake figures before the fix are from the CI run of 4c5629e, and the rest are from runs made for this note. The
 miller_leak levels at tt and ss_cold fall on the 2 mV steps of its sweep. pm_lna, pm_lna_cm and pm_pga moved by
 less than 0.5 degree.
 
@@ -83,5 +85,5 @@ output drifts by 9.2 mV in 4 s at ff_hot, while in the chain aout stays within 1
 after the fix. With mismatch (`signoff sim benches/blocks/miller.toml miller_drift --corner ff_hot --samples 3`)
 the bandpass output reads +19.7, −5.9 and +23.9 mV at 4 s (+50.9, −28.8 and +42.6 before), and the gain stage on
 its own +47.8, +65.6 and +90.0 mV, so the sensitivity of the pseudo-resistors' far end still turns random input
-offset into output drift at ff_hot. The chain's wake deck was not run with mismatch, nor at tt or ss_cold to 4 s,
-nor at the crossing corners.
+offset into output drift at ff_hot. The chain's 4 s wake deck was not run with mismatch, nor at tt or ss_cold, and nothing was run at the
+crossing corners.
