@@ -4,7 +4,7 @@ Bandpass stage drift at ff_hot
 The wake deck followed to 4 s at ff_hot, with the strobe stopped after 50 ms and a 100 µs maximum step
 (benches/blocks/wake_long.sp), read aout 21.15 mV below vcm at 4 s. The bandpass output rose by 13.8 mV over the
 same time while the low-noise outputs stayed 7 µV apart, so the bandpass stage moved and the gain stage passed its
-drift on to aout, inverted. At tt the chain stayed within 4.6 mV.
+drift on to aout, inverted.
 
 Cause
 -----
@@ -81,9 +81,9 @@ Open
 ----
 
 The gain stage's OTA has the same wide, short load and 0.54 mV of offset at ff_hot. On its own in miller_drift its
-output drifts by 9.2 mV in 4 s at ff_hot, while in the chain aout stays within 1 mV of vcm from 50 ms to 4 s
-after the fix. With mismatch (`signoff sim benches/blocks/miller.toml miller_drift --corner ff_hot --samples 3`)
-the bandpass output reads +19.7, −5.9 and +23.9 mV at 4 s (+50.9, −28.8 and +42.6 before), and the gain stage on
-its own +47.8, +65.6 and +90.0 mV, so the sensitivity of the pseudo-resistors' far end still turns random input
-offset into output drift at ff_hot. The chain's 4 s wake deck was not run with mismatch, nor at tt or ss_cold, and nothing was run at the
-crossing corners.
+output drifts by 9.2 mV in 4 s at ff_hot, while in the chain aout reads +0.25 to +0.99 mV at 0.5 to 4 s after
+the fix. With mismatch (`signoff sim benches/blocks/miller.toml miller_drift --corner ff_hot --samples 3`) the
+bandpass output reads +19.7, −5.9 and +23.9 mV at 4 s (+50.9, −28.8 and +42.6 before), and the gain stage on its
+own +47.8, +65.6 and +90.0 mV, so the pseudo-resistors still turn random input offset into output drift at ff_hot.
+The chain's 4 s wake deck was not run with mismatch, nor at tt or ss_cold, and nothing was run at the crossing
+corners.
