@@ -40,7 +40,7 @@ benches/blocks/miller.toml BENCH --corner tt,ss_cold,ff_hot`). In miller_drift t
 power-up, and its times count from that release. miller_leak holds each OTA as a follower with its non-inverting
 input driven from a source against vcm and returned to vcm by the stage's pseudo-resistors. The chain figures
 come from `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, `signoff sim signoff/sukfe.toml
-wake --corner tt,ss_cold,ff_hot` and `signoff sim signoff/sukfe.toml ac --corner tt,ss_cold,ff_hot`, run again for loops.
+wake --corner tt,ss_cold,ff_hot`, `signoff sim signoff/sukfe.toml detect --corner tt` and `signoff sim signoff/sukfe.toml ac --corner tt,ss_cold,ff_hot`, run again for loops.
 
 =======================================================  =======  =========  =====
 Figure                                                   Corner   Before     After
@@ -53,6 +53,7 @@ largest aout excursion, 4 ms to 4 s (wake_long, mV)      ff_hot   21.17      6.4
 wake (mV)                                                ff_hot   6.75 (CI)  6.45
 wake (mV)                                                tt       4.56 (CI)  4.49
 wake (mV)                                                ss_cold  3.17 (CI)  3.13
+detect errors, latency (ms)                              tt       0, 7.66    0, 7.66
 bandpass output at 4 s (miller_drift, mV)                ff_hot   +18.13     −1.51
 bandpass output at 4 s (miller_drift, mV)                tt       −2.24      −1.29
 bandpass output at 4 s (miller_drift, mV)                ss_cold  −3.12      −4.50
@@ -69,7 +70,7 @@ band_low (ac, Hz), worst                                 ff_hot   0.067      0.0
 band_high (ac, Hz), worst                                ss_cold  186.6      186.4
 =======================================================  =======  =========  =====
 
-The wake figures before the fix are from the CI run of 4c5629e, and the rest are from runs made for this note. The
+The wake and detect figures before the fix are from the CI run of 4c5629e, and the rest are from runs made for this note. The
 miller_leak levels at tt and ss_cold fall on the 2 mV steps of its sweep. pm_lna, pm_lna_cm and pm_pga moved by
 less than 0.5 degree.
 
