@@ -38,9 +38,10 @@ Figures
 All figures are from the schematic. The block benches are in benches/blocks/miller.toml (`signoff sim
 benches/blocks/miller.toml BENCH --corner tt,ss_cold,ff_hot`). In miller_drift the stages are released 2 ms after
 power-up, and its times count from that release. miller_leak holds each OTA as a follower with its non-inverting
-input driven from a source against vcm and returned to vcm by the stage's pseudo-resistors. The chain figures
-come from `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, `signoff sim signoff/sukfe.toml
-wake --corner tt,ss_cold,ff_hot`, `signoff sim signoff/sukfe.toml detect --corner tt` and `signoff sim signoff/sukfe.toml ac --corner tt,ss_cold,ff_hot`, run again for loops.
+input driven from a source against vcm and returned to vcm by the stage's pseudo-resistors. The chain figures come
+from `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, `signoff sim signoff/sukfe.toml wake
+--corner tt,ss_cold,ff_hot`, `signoff sim signoff/sukfe.toml detect --corner tt` and `signoff sim
+signoff/sukfe.toml ac --corner tt,ss_cold,ff_hot`, run again for loops.
 
 =======================================================  =======  =========  =====
 Figure                                                   Corner   Before     After
@@ -70,9 +71,9 @@ band_low (ac, Hz), worst                                 ff_hot   0.067      0.0
 band_high (ac, Hz), worst                                ss_cold  186.6      186.4
 =======================================================  =======  =========  =====
 
-The wake and detect figures before the fix are from the CI run of 4c5629e, and the rest are from runs made for this note. The
-miller_leak levels at tt and ss_cold fall on the 2 mV steps of its sweep. pm_lna, pm_lna_cm and pm_pga moved by
-less than 0.5 degree.
+The wake and detect figures before the fix are from the CI run of 4c5629e, and the rest are from runs made for this
+note. The miller_leak levels at tt and ss_cold fall on the 2 mV steps of its sweep. pm_lna, pm_lna_cm and pm_pga
+moved by less than 0.5 degree.
 
 The second stage now needs a larger gate swing when the boost ends, so the bandpass output steps by 75 to 81 mV
 (51 to 57 mV before) in bpf_gap. It has settled by the release 1 ms later (within 0.11 mV), and 1 ms after the
