@@ -141,8 +141,9 @@ save vcm xlna.xlna.vref xbpf.lna_outp xbpf.lna_outn xpga.bpf_out
 
 * the pseudo-resistor nodes of the miller stages defeat newton at every corner, so the
 * operating point is the released chain 100 ms after power-up, reached by a transient op
-* with 50 us steps at every corner
-optran 0 0 0 50u 100m 0
+* with 20 us steps at every corner; with the 6/0.5 um low-noise pair and the bandpass load of 0.3/10 um,
+* 50 us and 10 us steps ended the tt run in nan (simulator-nan)
+optran 0 0 0 20u 100m 0
 
 * operating point offsets
 op

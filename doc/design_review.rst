@@ -179,3 +179,70 @@ simulated to check the leakage that its notes report. The plan was changed where
      - moderate
      - A pmos gate capacitor of about 25 fF from ql to vdda, so the latch powers up reset with q low; the .ic lines are gone.
      - ac, noise and loops at every corner and cmrr with 30 samples at tt in signoff/sukfe.toml; cmrr at ss_cold and ff_hot outside CI (doc/failures/simulator-nan.rst).
+
+Fourth and fifth reviews: the chain in use
+------------------------------------------
+
+The build that met every measured row but noise was read again for the state that the chain lives in for hours:
+its dc point, mismatch after the wake window, and every mode change. The fifth review checked the fixes planned for
+the fourth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - At ss_cold the low-noise stage's dc point has the summing nodes at 0.749 V and the tail 27 mV from vdda, so the pair's gm halves, while the ac, noise and cmrr benches linearised near 0.645 V soon after the release and did not see it (stage noise 89.8 uVrms at dc, upper corner 586 Hz).
+     - serious
+     - The pair is 6/0.5 µm with its wells on cms, which lowers Vsg and the balance level with it: the tail keeps 265 mV at ss_cold (189 mV at the stage's second dc solution there), 526 mV at tt and 861 mV at ff_hot. The settling level moved to the new balance level. The small-signal benches release each stage once its bias has settled and print the summing-node level and tail headroom they linearise at.
+     - lna_op at tt, ss_cold and ff_hot (benches/blocks/lna.toml) and at the crossings (benches/blocks/crossings.toml), printing tail headroom and the least saturation margin, outside CI; ac, noise and cmrr in signoff/sukfe.toml print lna_sum_op_v and lna_tail_headroom_op_v (doc/notes/lna.rst).
+   * - U2
+     - The outputs' common mode follows the summing nodes at every frequency, so a 50 Hz common mode reaches the bandpass input; cmrr at ss_cold read 37.77 dB.
+     - serious
+     - The ss_cold figure came from the tail at the edge of saturation, which turned common mode into a differential signal inside the low-noise stage (doc/failures/cmrr-ss-cold.rst), and the headroom of U1 mends it. The low-pass on the common-mode target is not built: its capacitor node would carry the picoamperes of the common-mode loop's gate tunnelling, and no pseudo-resistor carries that without tens of millivolts.
+     - cmrr with 30 samples at tt in CI; at ss_cold and ff_hot outside CI. The low-pass is listed as ``lna-cm-lowpass`` and the one ff_hot sample below 60 dB as ``cmrr-ff-hot`` in signoff/pending.
+   * - U3
+     - The differential gate current ΔI keeps moving aout for seconds after the wake window at ff_hot under mismatch.
+     - serious
+     - Not fixed. Less oxide voltage on the source side (wells on cms) left σ(ΔI) at 21 to 29 fA against 25 fA before, over pair widths of 4 to 6 µm, because the overlaps see only 0.14 to 0.25 V at ff_hot; a narrower pair would starve the tail of U1. The nominal drift at ff_hot was the bandpass OTA's load out of saturation (doc/failures/bandpass-drift-ff-hot.rst) and is mended.
+     - lna_mismatch.toml at ff_hot with 30 samples, and the 4 s wake deck benches/blocks/wake_long.toml at ff_hot, nominal and with 6 samples, outside CI (doc/notes/lna.rst); listed as ``lna-mismatch``.
+   * - U4
+     - Switching gain while awake steps aout to a rail through the gain stage's switched half.
+     - serious
+     - Not built yet: the switched half is to move between its input and vcm.
+     - Listed as ``gain-switch`` in signoff/pending.
+   * - U5
+     - The startup bench passes with the start-up branch cut, because vdda ramps with bias_en.
+     - moderate
+     - Not built yet: the bench is to hold the reference at zero current with vdda up.
+     - Listed as ``startup-branch`` in signoff/pending.
+   * - U6
+     - No detection figure includes the chain's own noise, because devices are silent in transient.
+     - serious
+     - Not built yet: the model's long records are to carry the chain's input noise.
+     - Listed as ``model-bench`` in signoff/pending.
+   * - V1
+     - A servo settled during fast-settle learns the offsets, not ΔI, and returns picoamperes at release.
+     - serious
+     - No servo is built.
+     - The 4 s wake deck at ff_hot (U3).
+   * - V2
+     - A servo and the stage form two integrators after release.
+     - serious
+     - No servo is built, so there is no such loop.
+     - None needed while no servo exists.
+   * - V3
+     - 100 mV of tail headroom at ss_cold is out of reach of the 4/0.5 µm pair by width, current or folding level.
+     - serious
+     - Wells forward-biased on cms together with a 6 µm pair (U1).
+     - lna_op at ss_cold and ss_cold_bcs.
+   * - V4
+     - A gain switch by fast-settle re-zeros the gain stage on a live R-wave.
+     - moderate
+     - No fast-settle on a gain switch; the switched half is to move between its input and vcm (U4).
+     - Listed as ``gain-switch`` in signoff/pending.

@@ -24,17 +24,17 @@ pass femtoamperes. The stage is therefore built around the balance level instead
 lna_ota
 -------
 
-A folded cascode with a PMOS input pair of 4 µm by 0.5 µm devices at 50 nA each. All PMOS mirrors are 1u/4u
-units of the 50 nA ib diode, and the folding sinks are stacks of 1u/10u fingers over a three-high nb stack, so
-the mirror ratios hold at every corner.
+A folded cascode with a PMOS input pair of 6 µm by 0.5 µm devices at 50 nA each, their wells on cms. All PMOS
+mirrors are 1u/4u units of the 50 nA ib diode, and the folding sinks are stacks of 1u/10u fingers over a
+three-high nb stack, so the mirror ratios hold at every corner.
 
 ========================= ============= ==================================================
 Branch                    Current (nA)  Note
 ========================= ============= ==================================================
 tail                      150           three units, 50 of it for the replica
 input pair                50 + 50
-replica of an input       50            its gate is cms, the summing-node common mode
-replica follower          50            holds the replica drain near the folding level
+replica of an input       50            its gate and well are cms, the summing-node common mode
+replica follower          50            6/0.5 µm, holds the replica drain near the folding level
 fixed folding sinks       100 + 100
 trimmed folding sinks     50 + 50       nominal, 0 to 100 from the common-mode loop
 top sources               100 + 100     four parallel pairs of series units per side
@@ -42,27 +42,35 @@ nb, vbn and vbp bias      125
 ========================= ============= ==================================================
 
 The replica hangs from the tail beside the pair, at the pair's current density and with its drain held one
-PMOS Vsg below cms, close to the folding level where the pair's drains sit. Its gate therefore sits one pair Vsg
-below the tail, which is where the summing nodes are. The folding level is held near 0.19 V by a cascode replica
-over a four-high triode stack. A lower level lowers the pair's balance level, but at 0.15 V the sinks were at the
-edge of saturation at ff_hot and the loop gain fell (doc/failures/lna-folding-level.rst).
+follower Vsg below cms, close to the folding level where the pair's drains sit. Its gate therefore sits one pair
+Vsg below the tail, which is where the summing nodes are. The folding level is held near 0.19 V by a cascode
+replica over a four-high triode stack. A lower level lowers the pair's balance level, but at 0.15 V the sinks were
+at the edge of saturation at ff_hot and the loop gain fell (doc/failures/lna-folding-level.rst).
 
-The input pair is small and short for three reasons. Its gross gate current at the operating point is about
-1 pA at tt and 3 pA at ff_hot, against 18 and 56 pA for the 80/1 µm pair of the first build (lna_op, schematic,
-table below). A short channel
-keeps the channel part of the tunnelling small, which keeps the balance level within the headroom. And 50 nA
-keeps the pair in weak inversion at a low Vsg. The price is flicker noise (Noise, below).
+The summing nodes settle where the pair's source-overlap tunnelling, which Vsg sets, meets its drain-overlap
+tunnelling, which the gate-to-drain voltage sets; the channel part is a few percent of either. The gate therefore
+sits a little more than one Vsg above the folding node, and the tail about two Vsg above it. With the 4/0.5 µm
+pair and its wells on the tail this left the tail 27 mV from vdda at ss_cold, where the tail source had lost its
+output resistance (doc/failures/cmrr-ss-cold.rst). Two changes lower Vsg, and the balance level with it: the wells
+sit on cms, forward-biased by one Vsg, and the pair is 6 µm wide. At 4 µm with the wells on cms the tail still
+starved at ss_cold (77 mV), and every step in width raises the gate conductance and with it the differential
+gate current ΔI, so the width stops at 6 µm (lna_op and the 30 mismatch samples at ff_hot for 4, 5, 6 and 8 µm,
+schematic). The follower of the replica went from 1/1 µm to 6/0.5 µm, because with the lower cms its Vsg pushed the
+replica's sink stack out of saturation at tt and ff_hot.
+
+The channel stays short, 0.5 µm, because the headroom needs a large W/L and the differential gate current grows
+with the square root of W/L at a given area: the overlap conductance grows with W, the pair's offset falls with
+the root of its area.
 
 lna_cmfb
 --------
 
-Two PMOS pairs of the input devices' size compare each output with vref at 25 nA per device, and the vref-side
-drains meet in the cmo diode, which the trimmed sinks copy 1:1. vref is the settling level while fs is high and
-cms after the release, through two transmission gates. The settling level is a PMOS of 0.3/0.5 µm over an NMOS
-diode of 1/4 µm at 25 nA. It gives 0.64 V at ss_cold, 0.51 V at tt and 0.34 V at ff_hot (summing nodes at release
-in lna_tran, schematic), against balance levels of 0.68, 0.55 and 0.39 V found by sweeping the gate of one input
-device at 50 nA with its drain at the folding level (single-device dc sweeps at each corner, schematic), so the summing nodes are released
-within 55 mV of their balance and below it at ss_cold, where the headroom is least.
+Two PMOS pairs of 4/0.5 µm compare each output with vref at 25 nA per device, and the vref-side drains meet in the
+cmo diode, which the trimmed sinks copy 1:1. vref is the settling level while fs is high and cms after the release,
+through two transmission gates. The settling level is a PMOS of 0.3/0.5 µm with its well on its gate, as the pair's
+wells sit on cms, over an NMOS diode of 0.7/4 µm at 25 nA. lna_tran releases the summing nodes at 0.466, 0.595 and
+0.307 V at tt, ss_cold and ff_hot, against dc levels of 0.463, 0.542 (or 0.619, below) and 0.328 V in lna_op
+(schematic), and they move by 2 mV in the 50 ms after the release.
 
 Ports
 -----
@@ -80,63 +88,86 @@ lna       vdda vss inp inn outp outn fbp fbn cmo cmi fs ib_ota ib_cm ib_pr
 Operating point and release
 ---------------------------
 
-Figures from the block benches of benches/blocks/lna.toml on the schematic, before the change (the first build's
-stage, with the same benches) and after it (`signoff sim benches/blocks/lna.toml lna_op lna_tran --corner C`).
-lna_op is the released stage at its dc operating point with 4 pF of bandpass input per side. lna_tran starts from
-the held state (sump 600 mV above its earlier level, electrodes settled) and releases fast-settle at 2.5 ms.
-Gate currents are per input device. The gross current is the sum of the magnitudes of the source-overlap,
+Figures from the block benches of benches/blocks/lna.toml on the schematic, on the build of commit dcf8903 and on
+the present stage (`signoff sim benches/blocks/lna.toml lna_op lna_tran lna_ac --corner C`). lna_op is the
+released stage at its dc operating point (a plain op) with 4 pF of bandpass input per side. lna_tran starts from
+the held state (sump 600 mV above its earlier level, electrodes settled) and releases fast-settle at 2.5 ms. Gate
+currents are per input device. The gross current is the sum of the magnitudes of the source-overlap,
 drain-overlap and channel parts, and the pseudo-resistor current is the net current that leaves the summing node
-into its pseudo-resistor, which at dc is the input device's net gate current.
+into its pseudo-resistor, which at dc is the input device's net gate current. The saturation margin is the least
+of |vds| less PSP's vdss over the 27 devices and stacks of lna_ota and lna_cmfb that must be saturated (lna_op
+names them; diodes, the triode stack and the switches are left out).
 
 =========================================== ======= ======= ======= ======= ======= =======
-Figure                                      before                  after
+Figure                                      dcf8903                 present
 ------------------------------------------- ----------------------- -----------------------
 \                                           tt      ss_cold ff_hot  tt      ss_cold ff_hot
 =========================================== ======= ======= ======= ======= ======= =======
-gross gate current (pA)                     17.8    5.38    55.7    1.05    0.29    3.25
-pseudo-resistor current (fA)                6.8     12.9    315     88      63      164
-summing node at dc (V)                      0.548   0.663   0.406   0.605   0.749   0.421
-output common mode at dc (V)                0.667   0.464   0.871   0.607   0.663   0.426
-lower corner at dc (Hz)                     0.32    0.11    1.19    0.009   0.002   0.069
-gain at 10 Hz (dB)                          27.83   27.82   27.79   27.77   27.63   27.67
-summing node at release (V)                 0.666   0.473   0.867   0.509   0.644   0.337
-summing node 1 ms after release (V)         0.667   0.474   0.862   0.509   0.645   0.338
-summing node 10 ms after release (V)        0.663   0.475   0.797   0.510   0.645   0.339
-summing node 50 ms after release (V)        0.649   0.478   0.623   0.511   0.647   0.341
-output ramp, 1 to 50 ms after release (mV)  0.003   −0.017  0.002   −0.023  0.036   −0.026
+gross gate current (pA)                     1.05    0.29    3.25    1.09    0.30    3.59
+pseudo-resistor current (fA)                88      63      164     24      −8      121
+summing node at dc (V)                      0.605   0.749   0.421   0.463   0.542   0.328
+output common mode at dc (V)                0.607   0.663   0.426   0.467   0.545   0.335
+tail headroom at dc (mV)                    328     27      726     526     265     861
+least saturation margin at dc (mV)          49      −84     42      49      53      25
+lower corner at dc (Hz)                     0.009   0.002   0.069   0.012   0.002   0.094
+upper corner at dc (Hz)                     1914    586     1887    1915    1899    1879
+gain at 10 Hz (dB)                          27.77   27.63   27.67   27.73   27.76   27.61
+summing node at release (V)                 0.509   0.644   0.337   0.466   0.595   0.307
+summing node 10 ms after release (V)        0.510   0.645   0.339   0.467   0.596   0.308
+summing node 50 ms after release (V)        0.511   0.647   0.341   0.468   0.597   0.310
+output ramp, 1 to 50 ms after release (mV)  −0.023  0.036   −0.026  −0.022  0.033   −0.031
 =========================================== ======= ======= ======= ======= ======= =======
 
-The before column of lna_tran ran with the summing nodes held at vdd − 0.54 V and no electrode model; the after
-column holds the reversed charge. At ff_hot the first build released its summing nodes at 0.87 V, 0.46 V above
-their balance, and they fell by 0.24 V in 50 ms while the outputs stayed at vref. Now they are released at 0.34 V
-and move by 4 mV. The pseudo-resistor current at dc is now a common-mode leakage of the pseudo-resistor structure
-itself (its gate overlap and well), the same on both sides, and no longer the pair's gate current forced through
-it. At ss_cold the dc point lies above the headroom (tail 27 mV from vdda): the balance level there is above the
-settling level, and the summing nodes drift up to it with a time constant of tens of seconds, far outside every
-bench. The ac and noise benches of the chain linearise 10 ms after release, where the summing nodes are near the
-settling level.
+At the crossings (`signoff sim benches/blocks/crossings.toml lna_op lna_ac --corner C`, schematic) the tail
+keeps 265 mV at ss_cold_bcs, 622 mV at ff_hot_1v08 and 861 mV at ff_hot_wcs, with saturation margins of 53, 26
+and 25 mV and upper corners of 2316, 1871 and 1541 Hz; the build of dcf8903 read 27, 487 and 726 mV of tail and
+−84, 40 and 42 mV of margin there. The block bench feeds ideal bias currents, so the passives of a crossing move
+only the load capacitors.
+
+At ss_cold the stage has two dc solutions. lna_op finds the summing nodes at 0.542 V from most starting points,
+and at 0.619 V, with 34 fA in each pseudo-resistor and the tail 189 mV from vdda, when Newton starts from 0.55 V
+(`.nodeset` on both summing nodes from 0.45 to 0.75 V in a copy of lna_op). After a release at 0.595 V the summing
+nodes rise by 2 mV in 50 ms, towards the upper one. Both keep the tail more than 100 mV from vdda.
+
+The chain's small-signal benches cannot find the chain's own dc point: Newton fails on the pseudo-resistor nodes.
+They release each stage from fast-settle during a transient op, the low-noise stage after 1.5 ms and the later
+stages after 2.5 ms, and linearise 10.5 ms (ac, noise) or 5.5 ms (cmrr) after the low-noise release. The summing
+nodes leave fast-settle at the settling level, 3 mV from the stage's dc level at tt, 21 mV at ff_hot and between
+the two dc solutions at ss_cold, so the chain is linearised within a few tens of millivolts of its dc point, and
+each bench prints the summing-node level and the tail headroom that it linearised at. In the first build's bench
+the low-noise stage was released after 0.4 ms, before its bias and common-mode loop had settled: the summing nodes
+then sat 145 mV above the settling level at tt (doc/failures/small-signal-op.rst).
 
 Mismatch
 --------
 
 30 fixed-seed samples at ff_hot, schematic:
-`signoff sim benches/blocks/lna_mismatch.toml lna_op lna_tran --samples 30 -j 2` (a configuration of the
-project's own outside signoff/, with its rows on the lower corner and the ramp).
+`signoff sim benches/blocks/lna_mismatch.toml lna_op --corner ff_hot --samples 30` (a configuration of the
+project's own outside signoff/, with its row on the lower corner at 0.1 Hz). The first two columns are the first
+build and the build of dcf8903, whose output ramp came from lna_tran as well.
 
-=============================================== ======================== ========================
-Figure                                          before (first build)     after
-=============================================== ======================== ========================
-lower corner at dc (Hz)                         1.16 to 7.08, 30 > 0.1   0.065 to 0.52, 10 > 0.1
-pseudo-resistor current (pA, largest)           72                       2.2
-ΔI, difference of the two sides at dc (fA)      not printed              σ 25, −84 to +50
-gain at 10 Hz (dB)                              −34.1 to 27.8            27.28 to 27.73
-output ramp, 1 to 50 ms after release (mV)      not run                  σ 6.6, −18.4 to +10.7
-=============================================== ======================== ========================
+=============================================== ================ ==================== ====================
+Figure                                          first build      dcf8903              present
+=============================================== ================ ==================== ====================
+lower corner at dc (Hz)                         1.16 to 7.08     0.065 to 0.52        0.087 to 0.383
+samples with the lower corner above 0.1 Hz      30               10                   21
+pseudo-resistor current (pA, largest)           72               2.2                  5.4 (sample 2)
+ΔI, difference of the two sides at dc (fA)      not printed      σ 25, −84 to +50     σ 29, −100 to +44
+gain at 10 Hz (dB)                              −34.1 to 27.8    27.28 to 27.73       26.16 to 27.75
+least saturation margin at dc (mV)              not printed      not printed          −74 to 37
+output ramp, 1 to 50 ms after release (mV)      not run          σ 6.6, −18.4 to 10.7 not run
+=============================================== ================ ==================== ====================
 
-The lower corner stays above 0.1 Hz in 10 of 30 samples and ΔI is above its 18 fA budget. In the worst samples
-the outputs sit 25 to 90 mV from the summing nodes at dc, the offset of the replica, the follower and the
-common-mode loop together, and the pseudo-resistors, whose gate bias does not yet track temperature, conduct
-exponentially on that offset at 70 °C. Both are open in signoff/pending (``lna-mismatch``).
+ΔI stays above its 18 fA budget and the lower corner above 0.1 Hz in 21 of 30 samples. Sizing does not move it:
+over pair widths of 4 to 8 µm with the wells on cms σ(ΔI) read 21 to 34 fA (30 samples each, same command on
+copies of the stage), against 25 fA for the 4 µm pair on its tail, because the overlaps that carry the gate current see only
+0.14 to 0.25 V at ff_hot, so less oxide voltage on the source side gains little, and the drain side is set by the
+balance. The outputs also sit up to 40 mV from the summing nodes in the worst samples (sample 7: output common mode
+0.376 V, cms 0.342 V, summing nodes 0.336 V), the offset of the common-mode loop, and the pseudo-resistors conduct
+on it at 70 °C. In about half of the samples the output common mode, which equals the summing nodes' 0.33 V at
+ff_hot, leaves the nmos cascodes below PSP's vdss by up to 74 mV; nominally they keep 25 mV. Sample 2 found the
+stage's upper dc solution, with the summing nodes at 0.789 V and 5.4 pA in each pseudo-resistor. These stand in
+signoff/pending (``lna-mismatch``).
 
 The transient ramp is not a measure of ΔI at this level. On sample 13 the summing-node charge over 10 to 50 ms,
 from the node voltages and the capacitances, calls for 0.69 and 0.91 pA, while the pair's gate and the
@@ -160,15 +191,47 @@ The same three seeds were run again on the build of commit 438bb77 (copies of it
 kit's mismatch libraries, schematic), whose vdda clamp and comparator capacitor shift the chain's device draws
 once more. They read 26.4, 35.8 and 27.3 mV, all three over the 20 mV row.
 
+Wake-up followed to 4 s
+-----------------------
+
+benches/blocks/wake_long.sp is the wake deck with the strobe stopped after 50 ms and the run followed to 4 s with
+steps of at most 100 µs (power-down state, 300 mV electrode offset, no ECG). At ff_hot on nominal devices
+(`signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, schematic) aout stays within 6.46 mV of vcm
+from 4 ms to 4 s and reads 1.37 mV at 4 s, since the bandpass stage's drift is mended
+(doc/failures/bandpass-drift-ff-hot.rst). With six mismatch samples (the same command with `--samples 6`) the
+largest |aout − vcm| from 4 ms to 4 s reads 304, 317, 384, 392, 471 and 503 mV against 20 mV, the low-noise
+outputs are 0.11 to 0.32 V apart at 4 s, and aout is already 14 to 68 mV from vcm at 50 ms. This is ΔI of the
+previous section ramping the outputs at ΔI/Cf until the pseudo-resistors carry it, and it stays open as
+``lna-mismatch``.
+
+The transient figures at femtoampere nodes carry a solver error as well. lna_tran at ss_cold has the summing
+nodes rising by 2 mV in 50 ms, which calls for about 0.8 pA into 20 pF, more than the 0.3 pA of gross gate current,
+and a copy of the chain's ac bench with its transient op run to 5 s at ss_cold (10 µs steps) ended with the
+summing nodes at 0.830 V, the tail 24 mV from vdda and the upper corner at 152 Hz, far from both dc solutions of
+lna_op. ngspice's default abstol of 1 pA is larger than these currents; runs of lna_tran with abstol at 1e-16 did
+not finish in 15 minutes against 5 s. Where the chain itself settles at ss_cold after seconds is therefore not
+known, and stands in signoff/pending (``lna-dc-chain``).
+
+Common mode at 50 Hz
+--------------------
+
+The outputs' common mode still follows the summing nodes at every frequency. A low-pass on vref would need a node
+held through a pseudo-resistor, and that node carries the gate tunnelling of the common-mode loop's reference pair,
+about a picoampere at ff_hot, which a pseudo-resistor carries only with some 100 mV across it. It is not built
+(``lna-cm-lowpass``). The measured cmrr follows from other causes. At ss_cold the tail at the edge of saturation
+turned common mode into a differential signal (doc/failures/cmrr-ss-cold.rst), which the headroom mends. At
+ff_hot the low-noise stage converts the common mode at −30.5 dB in the worst sample with its tail following at
+−0.2 dB, so the cause there is not the tail; it has not been found.
+
 Noise
 -----
 
-The input noise is set by the pair's flicker now, not by its gate current. Three attempts were made, each with its
-own lever, and recorded at every corner with the block bench (`signoff sim benches/blocks/lna.toml lna_noise
---corner C` on a copy of the tree with the change), uVrms over 0.5 to 150 Hz, schematic. The block bench
-linearises at the dc operating point, which at ss_cold has the tail near the edge of saturation, so its ss_cold
-total carries 70 uVrms of load-device noise that the chain bench, linearised 10 ms after release, does not show
-(62.2 uVrms total there).
+The input noise is set by the pair's flicker, not by its gate current. Three attempts were made on the 4/0.5 µm
+pair, each with its own lever, and recorded at every corner with the block bench (`signoff sim
+benches/blocks/lna.toml lna_noise --corner C` on a copy of the tree with the change), uVrms over 0.5 to 150 Hz,
+schematic. The block bench linearises at the dc operating point, which for the 4/0.5 µm pair at ss_cold had the
+tail near the edge of saturation, so its ss_cold total carried 70 uVrms of load-device noise that the chain bench
+of the time did not show. The present stage was sized for the headroom and is listed last.
 
 ================================================ ====== ======= ====== ============================
 Attempt                                          tt     ss_cold ff_hot shares at ff_hot
@@ -178,6 +241,7 @@ chosen, 4/0.5 µm pair, Cin 20 pF                 62.3   89.8    67.1   flicker 
 1: pair at four times the area (16/0.5 µm)       40.3   37.0    50.1   flicker 31, gate 30, rest 26
 2: Cin back to 10 pF (Cf 0.4 pF)                 64.3   90.4    74.9   flicker 60, gate 36, rest 26
 3: pair wells on cms, less oxide voltage         62.4   61.8    69.0   flicker 59, gate 21, rest 28
+present: 6/0.5 µm pair, wells on cms            53.4   51.5    58.6   flicker 49, gate 19, rest 26
 ================================================ ====== ======= ====== ============================
 
 Attempt 1 halves the flicker, but the gate conductance grows with the width and the lower corner at ff_hot rises
@@ -186,4 +250,6 @@ larger Cin buys: the gate-current shot noise halves from 36 to 18 uVrms at ff_ho
 pair's wells by one Vsg, which cuts the gross gate current at tt from 1.05 to 0.83 pA, but the flicker is
 unchanged and the total does not move. No attempt comes near 5 uVrms: flicker of a pair small enough for the
 operating point is some 30 to 60 uVrms, and the load devices of the folded cascode add about 25 uVrms. The row
-stays open in signoff/pending with these figures.
+stands as out of reach in the lock with these three attempts. The present pair, 1.5 times wider for the headroom,
+takes the flicker from 59 to 49 uVrms at ff_hot, and the tail's recovery at ss_cold removes the load-device noise
+there; the chain's own noise bench reads the figures in the README.
