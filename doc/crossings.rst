@@ -110,8 +110,12 @@ loop gain at 10 Hz, dB (loops)                  32.7     30.8         no figure 
 ==============================================  =======  ===========  ===========  ==========
 
 Unmarked figures are from lna_op.
-The stage is linearised at its dc point, where at the slow corners the tail sits 27 mV from vdda (doc/notes/lna.rst).
-The chain, linearised 10 ms after release, keeps its band there.
+The table is from the 4/0.5 µm pair, whose tail sat 27 mV from vdda at the slow corners.
+The present stage, a 6/0.5 µm pair with its wells on cms, was run again at the crossings with lna_op and lna_ac
+(`signoff sim benches/blocks/crossings.toml lna_op lna_ac --corner ss_cold_bcs,ff_hot_1v08,ff_hot_wcs`, schematic):
+the tail keeps 265, 622 and 861 mV at ss_cold_bcs, ff_hot_1v08 and ff_hot_wcs, the least saturation margin is 53, 26
+and 25 mV, and the upper corner is 2316, 1871 and 1541 Hz (doc/notes/lna.rst).
+The other rows of this page were not run again.
 
 Miller stages
 ~~~~~~~~~~~~~

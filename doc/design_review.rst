@@ -209,7 +209,7 @@ the fourth.
    * - U3
      - The differential gate current ΔI keeps moving aout for seconds after the wake window at ff_hot under mismatch.
      - serious
-     - Not fixed. Less oxide voltage on the source side (wells on cms) left σ(ΔI) at 21 to 29 fA against 25 fA before, over pair widths of 4 to 6 µm, because the overlaps see only 0.14 to 0.25 V at ff_hot; a narrower pair would starve the tail of U1. The nominal drift at ff_hot was the bandpass OTA's load out of saturation (doc/failures/bandpass-drift-ff-hot.rst) and is mended.
+     - Not fixed. Less oxide voltage on the source side (wells on cms) left σ(ΔI) at 21 to 31 fA against 25 fA before, over pair widths of 4 to 6 µm, because the overlaps see only 0.14 to 0.25 V at ff_hot; a narrower pair would starve the tail of U1. The nominal drift at ff_hot was the bandpass OTA's load out of saturation (doc/failures/bandpass-drift-ff-hot.rst) and is mended.
      - lna_mismatch.toml at ff_hot with 30 samples, and the 4 s wake deck benches/blocks/wake_long.toml at ff_hot, nominal and with 6 samples, outside CI (doc/notes/lna.rst); listed as ``lna-mismatch``.
    * - U4
      - Switching gain while awake steps aout to a rail through the gain stage's switched half.

@@ -25,7 +25,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 | aon | spice/aon.spice, spice/por.spice | two kit flip-flops synchronising `en`, clocked only while `en` is high and cleared while `en` is low or while the power-on reset holds, clamps on `qrs` and `ready` |
 | iref | spice/iref.spice | beta multiplier with rppd, start-up kick, mirrors to every block |
 | pseudores, prbias | spice/pseudores.spice, spice/prbias.spice | series PMOS pseudo-resistor and its gate bias with fast-settle |
-| lna | spice/lna.spice, lna_ota.spice, lna_cmfb.spice | capacitive-feedback stage, 20 pF inputs, folded cascode with a 4/0.5 µm pair, output common mode that follows the summing nodes after release |
+| lna | spice/lna.spice, lna_ota.spice, lna_cmfb.spice | capacitive-feedback stage, 20 pF inputs, folded cascode with a 6/0.5 µm pair whose wells sit on the summing nodes' common mode, output common mode that follows the summing nodes after release |
 | bpf | spice/bpf.spice, bpf_ota.spice | two-stage Miller bandpass stage referred to vcm |
 | pga | spice/pga.spice, pga_ota.spice | two-stage Miller gain stage, 46 or 40 dB |
 | dac | spice/dac.spice (from spice/dac_gen.py) | 64-segment rhigh ladder, 16:1 selector, 2 pF hold cap |
@@ -37,27 +37,27 @@ Design notes and the failures met on the way are in doc/notes/ and doc/failures/
 
 ## Results
 
-Every analog figure below is from the schematic with estimated wire loads, never from a layout, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit 4c5629e, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
+Every analog figure below is from the schematic with estimated wire loads, never from a layout, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 6a6ff78, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corner | Source | Met |
 |---|---|---|---|---|---|
 | detect_typical | at most 0 errors | 0 | tt | schematic | met |
 | detect | at most 0 errors | 0 at all three corners | all | schematic | met |
 | detect_latency | at most 20 ms | 8.20 ms (6.25 at ff_hot, 7.66 at tt) | ss_cold | schematic | met |
-| wake | at most 20 mV | 6.75 mV (4.56 at tt, 3.17 at ss_cold) | ff_hot | schematic | met |
-| gain | 45 to 47 dB | 45.61 dB (45.81 greatest) | ff_hot | schematic | met |
-| band_low | at most 0.5 Hz | 0.067 Hz (0.009 at tt, 0.002 at ss_cold) | ff_hot | schematic | met |
-| band_high | at least 150 Hz | 187 Hz (628 greatest) | ss_cold | schematic | met |
-| noise | at most 5 uVrms | 66.7 uVrms (62.4 at tt and at ss_cold) | ff_hot | schematic | no |
-| cmrr | at least 60 dB, every sample | 66.32 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner ss_cold,ff_hot --samples 30`), all 30 samples at ff_hot read at least 69.05 dB, and at ss_cold all 30 give a figure but 27 are below 60 dB, the least 37.77 dB (cmrr-ss-cold) | tt, 30 samples | schematic | met at tt |
+| wake | at most 20 mV | 6.45 mV (4.49 at tt, 3.22 at ss_cold) | ff_hot | schematic | met |
+| gain | 45 to 47 dB | 45.54 dB (45.80 greatest) | ff_hot | schematic | met |
+| band_low | at most 0.5 Hz | 0.117 Hz (0.012 at tt, 0.003 at ss_cold) | ff_hot | schematic | met |
+| band_high | at least 150 Hz | 188 Hz (636 greatest) | ss_cold | schematic | met |
+| noise | at most 5 uVrms | 57.7 uVrms (53.5 at tt, 52.6 at ss_cold); out of reach after three recorded attempts | ff_hot | schematic | no |
+| cmrr | at least 60 dB, every sample | 66.96 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` on commit 6a6ff78's circuit), ss_cold reads at least 62.79 dB in all 30 samples and ff_hot 57.70 dB in sample 11 and at least 60 dB in the other 29 (cmrr-ff-hot) | tt, 30 samples | schematic | met at tt |
 | supply_active | at most 4.2 uA | 1.18 uA, with clk32k running through 33 periods of the window | tt | schematic | met |
-| supply_sleep | at most 50 nA | 43.28 nA. Outside CI, the sleep bench (`signoff sim benches/blocks/sleep.toml sleep --corner ff_hot`) puts 40.89 nA of it in aon, over aon's 15 nA share (aon-sleep-share), and the power-on reset's own bench reads 1.46 nA | ff_hot | schematic | met |
-| pm_lna | at least 55 deg | 97.6 deg | ss_cold | schematic | met |
-| pm_lna_cm | at least 55 deg | 88.5 deg | ff_hot | schematic | met |
+| supply_sleep | at most 50 nA | 43.27 nA. Outside CI, the sleep bench (`signoff sim benches/blocks/sleep.toml sleep --corner ff_hot`) puts 40.89 nA of it in aon, over aon's 15 nA share (aon-sleep-share), and the power-on reset's own bench reads 1.46 nA | ff_hot | schematic | met |
+| pm_lna | at least 55 deg | 97.7 deg | ss_cold | schematic | met |
+| pm_lna_cm | at least 55 deg | 88.9 deg | ff_hot | schematic | met |
 | pm_bpf | at least 55 deg | 94.4 deg | ss_cold | schematic | met |
-| pm_pga | at least 55 deg | 88.7 deg | ff_hot | schematic | met |
+| pm_pga | at least 55 deg | 89.1 deg | ff_hot | schematic | met |
 | startup | at most 0 failed starts | 0 | all three | schematic | met |
-| lna: pm_lna_cm | at least 55 deg, extracted | 89.2 deg on the schematic; the stage is not drawn yet | ff_hot | schematic | no |
+| lna: pm_lna_cm | at least 55 deg, extracted | 90.1 deg on the schematic; the stage is not drawn yet | ff_hot | schematic | no |
 | model_gain | at most 0.5 dB | not measured: no model yet |  |  | not measured |
 | qrs_sensitivity (stretch) | at least 99 % | not measured: no model yet |  |  | not measured |
 | thd (stretch) | at most 1 % | not measured: no model yet |  |  | not measured |
@@ -67,7 +67,7 @@ Every analog figure below is from the schematic with estimated wire loads, never
 | flow_slack_slow | at least 0 ns | 0.257 ns, the removal check of `rst_n` | slow Liberty, 5% derate | seq's routed layout with its extracted SPEF | met |
 | flow_slack_fast | at least 0 ns | 0.198 ns, the removal check of `rst_n` | fast Liberty, 5% derate | seq's routed layout with its extracted SPEF | met |
 
-The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 58.9 uVrms, its gate-current shot noise 19.2, the pseudo-resistors 4.1 and the poly resistors under 0.01 uVrms. The low-noise stage's operating point, its behaviour over mismatch and the three noise attempts are in doc/notes/lna.rst.
+The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 48.6 uVrms, its gate-current shot noise 18.8, the pseudo-resistors 4.1, the poly resistors under 0.01 and the rest 24.5 uVrms. The ac, noise and cmrr benches linearise 10.5 ms (cmrr 5.5 ms) after the low-noise release and print where: the summing nodes at 0.471, 0.584 and 0.340 V and the low-noise tail 517, 230 and 835 mV from vdda at tt, ss_cold and ff_hot. Where the chain settles after seconds at ss_cold is not known (lna-dc-chain). The low-noise stage's operating point, its behaviour over mismatch, the 4 s wake-up and the three noise attempts are in doc/notes/lna.rst.
 
 The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml detect --corner tt`, schematic) was made with the first build and has not been drawn again:
 
@@ -100,22 +100,33 @@ make trace      # ngspice preload that reports far-off Newton iterates and the f
 
 ## Run times
 
-The CI run of 2026-12-25 (`bash .ci/run` on a fresh clone of commit 4c5629e with an empty HOME) took 1244 s wall (20 min 44 s) and 6,841 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that CI run, from the times of its deck and log files, with the other runs sharing the machine. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
+The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 6a6ff78 with an empty HOME) took 1382 s wall (23 min 2 s) and 8,058 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that CI run, from the times of its deck and log files, with the other runs sharing the machine. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
 
 | Bench | Runs at tt | Wall time at tt in the CI run | Budget at tt |
 |---|---|---|---|
-| detect | 1 | 1220 s (1154 s at ss_cold, 1216 s at ff_hot) | 500 s |
-| wake | 1 | 341 s | 150 s |
-| ac | 1 | 28 s | 30 s |
-| noise | 1 | 30 s | 30 s |
-| cmrr | 30 mismatch samples | 448 s in all | 300 s |
-| supply | 1 | 442 s | 120 s |
-| loops | 1 | 73 s | 60 s |
+| detect | 1 | 1344 s (1297 s at ss_cold) | 500 s |
+| wake | 1 | 403 s (387 s at ss_cold) | 150 s |
+| ac | 1 | 39 s | 30 s |
+| noise | 1 | 33 s | 30 s |
+| cmrr | 30 mismatch samples | 678 s in all | 300 s |
+| supply | 1 | 457 s | 120 s |
+| loops | 1 | 180 s | 60 s |
 | startup | 1 | 3 s | 10 s |
-| por_10us, por_1ms, por_10ms | 1 each | 70 s, 14 s, 63 s | |
+| por_10us, por_1ms, por_10ms | 1 each | 70 s, 14 s, 61 s | |
 | logic (Icarus, no corner) | 1 | about 1 s | |
 | flow (OpenROAD, no corner) | 1 | 52 s | |
-| faults (startup at three corners and logic, patched) | 4 | 3 s in all | |
-| lna_loop (signoff/lna.toml) | 1 | 14 s for its three corners | |
+| faults (startup at three corners and logic, patched) | 4 | 4 s in all | |
+| lna_loop (signoff/lna.toml) | 1 | 20 s (17 s at ss_cold, 18 s at ff_hot) | |
 
-A second CI run, on a fresh clone of 9ed2208 after the logic cells' make rule was merged with seq's, gave the same figures, digit for digit, in 1292 s wall and 7,073 s user CPU. The whole CI is within its 30 minutes and its 7,200 s of CPU on both runs, though the CI run of 438bb77 took 7,326 s with fewer benches, so the CPU figure moves with the machine's load. The detection, wake, cmrr and supply benches are over their own budgets, and loops is over its own while sharing the machine; that stands in signoff/pending as ci-budget.
+Against the CI run of 4c5629e (1244 s wall, 6,841 s CPU) the small-signal benches release the low-noise stage after 1.5 ms instead of 0.4 ms and run their transient op 2 ms longer, and the loop bench takes 20 us steps in place of 50 us, because 50 us and 10 us ended its tt run in nan on this circuit. cmrr, loops, ac and noise grew with it, and the whole CI is over its 7,200 s of CPU while within its 30 minutes; that stands in signoff/pending as ci-budget.
+
+## Runs outside CI
+
+| What | Command | Figure | Source |
+|---|---|---|---|
+| low-noise stage at its dc point | `signoff sim benches/blocks/lna.toml lna_op --corner tt,ss_cold,ff_hot` and `signoff sim benches/blocks/crossings.toml lna_op --corner ss_cold_bcs,ff_hot_1v08,ff_hot_wcs` | tail 526, 265, 861, 265, 622 and 861 mV from vdda; least saturation margin 49, 53, 25, 53, 26 and 25 mV | schematic |
+| cmrr at every corner | `signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` | least 66.96, 62.79 and 57.70 dB; one ff_hot sample below 60 dB (cmrr-ff-hot) | schematic |
+| low-noise stage over mismatch | `signoff sim benches/blocks/lna_mismatch.toml lna_op --corner ff_hot --samples 30` | lower corner 0.087 to 0.383 Hz, 21 of 30 above 0.1 Hz; ΔI sigma 29 fA (lna-mismatch) | schematic |
+| wake-up followed to 4 s at ff_hot | `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, then with `--samples 6` | nominal 6.46 mV from 4 ms to 4 s; six samples 304 to 503 mV against 20 mV (lna-mismatch) | schematic |
+
+These were run on the circuit of commit 6a6ff78, except the low-noise block benches, which do not hold the bandpass stage that changed in it.
