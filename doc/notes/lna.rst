@@ -118,6 +118,25 @@ summing node 50 ms after release (V)        0.511   0.647   0.341   0.468   0.59
 output ramp, 1 to 50 ms after release (mV)  −0.023  0.036   −0.026  −0.022  0.033   −0.031
 =========================================== ======= ======= ======= ======= ======= =======
 
+The first build's stage (80/1 µm pair, output common mode referred to vdda), on the same benches, with the summing
+nodes held at vdd − 0.54 V instead of the reversed charge and no electrode model in lna_tran:
+
+=========================================== ======= ======= =======
+Figure                                      tt      ss_cold ff_hot
+=========================================== ======= ======= =======
+gross gate current (pA)                     17.8    5.38    55.7
+pseudo-resistor current (fA)                6.8     12.9    315
+summing node at dc (V)                      0.548   0.663   0.406
+output common mode at dc (V)                0.667   0.464   0.871
+lower corner at dc (Hz)                     0.32    0.11    1.19
+gain at 10 Hz (dB)                          27.83   27.82   27.79
+summing node at release (V)                 0.666   0.473   0.867
+summing node 1 ms after release (V)         0.667   0.474   0.862
+summing node 10 ms after release (V)        0.663   0.475   0.797
+summing node 50 ms after release (V)        0.649   0.478   0.623
+output ramp, 1 to 50 ms after release (mV)  0.003   −0.017  0.002
+=========================================== ======= ======= =======
+
 At the crossings (`signoff sim benches/blocks/crossings.toml lna_op lna_ac --corner C`, schematic) the tail
 keeps 265 mV at ss_cold_bcs, 622 mV at ff_hot_1v08 and 861 mV at ff_hot_wcs, with saturation margins of 53, 26
 and 25 mV and upper corners of 2316, 1871 and 1541 Hz; the build of dcf8903 read 27, 487 and 726 mV of tail and
