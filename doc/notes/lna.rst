@@ -260,7 +260,7 @@ chosen, 4/0.5 µm pair, Cin 20 pF                 62.3   89.8    67.1   flicker 
 1: pair at four times the area (16/0.5 µm)       40.3   37.0    50.1   flicker 31, gate 30, rest 26
 2: Cin back to 10 pF (Cf 0.4 pF)                 64.3   90.4    74.9   flicker 60, gate 36, rest 26
 3: pair wells on cms, less oxide voltage         62.4   61.8    69.0   flicker 59, gate 21, rest 28
-present: 6/0.5 µm pair, wells on cms            53.4   51.5    58.6   flicker 49, gate 19, rest 26
+present: 6/0.5 µm pair, wells on cms             53.4   51.5    58.6   flicker 49, gate 19, rest 26
 ================================================ ====== ======= ====== ============================
 
 Attempt 1 halves the flicker, but the gate conductance grows with the width and the lower corner at ff_hot rises
