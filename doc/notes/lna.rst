@@ -95,7 +95,7 @@ the held state (sump 600 mV above its earlier level, electrodes settled) and rel
 currents are per input device. The gross current is the sum of the magnitudes of the source-overlap,
 drain-overlap and channel parts, and the pseudo-resistor current is the net current that leaves the summing node
 into its pseudo-resistor, which at dc is the input device's net gate current. The saturation margin is the least
-of |vds| less PSP's vdss over the 27 devices and stacks of lna_ota and lna_cmfb that must be saturated (lna_op
+of the magnitude of vds less PSP's vdss over the 27 devices and stacks of lna_ota and lna_cmfb that must be saturated (lna_op
 names them; diodes, the triode stack and the switches are left out).
 
 =========================================== ======= ======= ======= ======= ======= =======
@@ -199,7 +199,7 @@ the operating point; σ 25 fA would ramp the outputs by about 1.5 mV over the wa
 The wake bench of the chain was run at ff_hot with three mismatch seeds (7, 2 and 24, the seeds of the three
 worst samples above) from copies of the signoff deck with the kit's mismatch libraries. The chain draws its
 devices in another order, so these are other device draws of the same seeds.
-The largest |aout − vcm| from 4 to 50 ms was 31.0, 54.0 and 9.4 mV, each at the end of the window
+The largest distance of aout from vcm from 4 to 50 ms was 31.0, 54.0 and 9.4 mV, each at the end of the window
 on a steady ramp, against 6.8 mV for the nominal ff_hot run. Two of three miss the 20 mV row. A ramp of aout of
 1 mV/ms is about 100 fA at the low-noise summing nodes, referred through the gain of 8 after the stage and Cf,
 which lies within both the ΔI of the worst samples and the
@@ -218,7 +218,7 @@ steps of at most 100 µs (power-down state, 300 mV electrode offset, no ECG). At
 (`signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, schematic) aout stays within 6.46 mV of vcm
 from 4 ms to 4 s and reads 1.37 mV at 4 s, since the bandpass stage's drift is mended
 (doc/failures/bandpass-drift-ff-hot.rst). With six mismatch samples (the same command with `--samples 6`) the
-largest |aout − vcm| from 4 ms to 4 s reads 304, 317, 384, 392, 471 and 503 mV against 20 mV, the low-noise
+largest distance of aout from vcm from 4 ms to 4 s reads 304, 317, 384, 392, 471 and 503 mV against 20 mV, the low-noise
 outputs are 0.11 to 0.32 V apart at 4 s, and aout is already 14 to 68 mV from vcm at 50 ms. This is ΔI of the
 previous section ramping the outputs at ΔI/Cf until the pseudo-resistors carry it, and it stays open as
 ``lna-mismatch``.
