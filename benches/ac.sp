@@ -9,8 +9,8 @@ set num_threads=1
 * the pseudo-resistor nodes defeat newton at every corner, so the operating point is reached by a transient op:
 * the supplies rise through the rc of settled.inc, the stages are released in chain order, and the sweep
 * linearises 10.5 ms after the low-noise release, with steps of a few us (50 us steps ended in nan before the
-* supplies rose through an rc). the summing nodes are released at the settling level, which lies within about
-* 20 mV of the low-noise stage's dc level at every corner, so this point stands for its dc point; the deck prints
+* supplies rose through an rc). the summing nodes are released at the settling level, within about 20 mV of the
+* low-noise stage's own dc level (lna_op); where the chain settles after seconds is not known, so the deck prints
 * the summing-node level and the tail headroom that it linearised at
 * the leading zeros go straight to the transient op: newton, gmin and source stepping fail anyway,
 * and with them on, an analysis after the first one takes every node at zero without a message,

@@ -14,7 +14,7 @@ xmb2 cmo vref sb sb sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmx dump dump vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmy cmo cmo vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
-* settling level, within 8 mV of the input pair's dc balance level at tt, ss_cold and ff_hot
+* settling level, 3 mV from the stage's dc level at tt, 21 mV at ff_hot, between its two dc solutions at ss_cold
 * a pmos over an nmos diode falls from ss_cold to ff_hot as the balance level does, where a level taken
 * from vdda would rise; the pmos well sits on its gate, as the pair's wells sit on cms
 xmps pre ib vdda vdda sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -88,8 +88,8 @@ foreach device $nmos_devices
 end
 
 * stacks: top device, its drain and the bottom source
-let stack_vds = vector(12)
-let stack_vdss = vector(12)
+let stack_vds = vector(6)
+let stack_vdss = vector(6)
 let stack_vds[0] = v(vdda) - v(xdut.xota.topp)
 let stack_vdss[0] = @n.xdut.xota.xmhp1a.nsg13_lv_pmos[vdss]
 let stack_vds[1] = v(vdda) - v(xdut.xota.topn)
