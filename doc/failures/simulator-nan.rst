@@ -146,3 +146,9 @@ doc/notes/run-time.rst show.
   0.2 us apart from 0.35 to 1 V. With 1 or 2 us steps one in 20 to 60 mismatch runs of the reset alone ended
   with a timestep too small at the release (doc/failures/por-power-up.rst). The chain benches raise vdd in 20 us
   at the start, where the steps are short.
+- With the 6/0.5 µm low-noise pair and the bandpass load of 0.3/10 µm (build of 6a6ff78), the loop bench's
+  transient op ended in nan at tt with 50 us and with 10 us steps and ran at every corner with 20 us steps
+  (`signoff sim` of copies of benches/loops.sp, schematic), so the bench takes 20 us. lna_tran, which starts from
+  uic with its ideal bias sinks at zero, failed its first step at tt with the 6 µm pair; the 20 fF bias-wire
+  estimates of the chain, placed on the sink nodes, let it run at every corner. The small-signal benches' release
+  edge is chosen the same way (doc/failures/small-signal-op.rst).
