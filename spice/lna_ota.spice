@@ -21,8 +21,10 @@ xmr rd cms tail cms sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.6
 xmrs1 rd nb nr1 vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmrs2 nr1 nb nr2 vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmrs3 nr2 nb vss vss sg13_lv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-* 6/0.5: a 1/1 follower left the sink stack below out of saturation once the wider pair lowered cms
-xmrf vss rd cms cms sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 24/0.5 for a small vsg, so rd sits at the folding level: at 6/0.5 rd was 34 mV above the sink stack's
+* saturation edge at ff_hot, the stack's conductance let common mode move 33 nA/V between the replica and the
+* pair, and the common-mode loop's trimmed sinks turned that into a differential output
+xmrf vss rd cms cms sg13_lv_pmos w=24u l=0.5u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
 xmrb cms ib vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fixed folding sinks, 100 nA, stacks of four 1u/10u fingers over the nb stack of two
