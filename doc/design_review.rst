@@ -205,7 +205,7 @@ the fourth.
      - The outputs' common mode follows the summing nodes at every frequency, so a 50 Hz common mode reaches the bandpass input; cmrr at ss_cold read 37.77 dB.
      - serious
      - The ss_cold figure came from the tail at the edge of saturation, which turned common mode into a differential signal inside the low-noise stage (doc/failures/cmrr-ss-cold.rst), and the headroom of U1 mends it. The low-pass on the common-mode target is not built: its capacitor node would carry the picoamperes of the common-mode loop's gate tunnelling, and no pseudo-resistor carries that without tens of millivolts.
-     - cmrr with 30 samples at tt in CI; at ss_cold and ff_hot outside CI. The low-pass is listed as ``lna-cm-lowpass`` and the one ff_hot sample below 60 dB as ``cmrr-ff-hot`` in signoff/pending.
+     - cmrr with 30 samples at tt in CI; at ss_cold and ff_hot outside CI, every sample at least 62.27 dB after the replica follower was widened (doc/failures/cmrr-ff-hot.rst). The low-pass is listed as ``lna-cm-lowpass`` in signoff/pending.
    * - U3
      - The differential gate current ΔI keeps moving aout for seconds after the wake window at ff_hot under mismatch.
      - serious

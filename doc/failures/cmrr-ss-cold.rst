@@ -31,5 +31,5 @@ Fix: the input pair is 6/0.5 µm with its wells on cms, which lowers its Vsg and
 level, so the tail keeps more than 100 mV at every corner (doc/notes/lna.rst). The small-signal benches also
 release the low-noise stage only once its bias has settled (doc/failures/small-signal-op.rst). The same command
 then reads at least 62.79 dB in all 30 samples at ss_cold, with the tail 198 to 265 mV from vdda at the operating
-point, at least 66.96 dB at tt and, at ff_hot, 57.70 dB in sample 11 and at least 60 dB in the other 29 (listed as
-cmrr-ff-hot).
+point, at least 66.96 dB at tt and, at ff_hot, 57.70 dB in sample 11 and at least 60 dB in the other 29. The ff_hot
+sample had a cause of its own (doc/failures/cmrr-ff-hot.rst).

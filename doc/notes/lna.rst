@@ -34,7 +34,7 @@ Branch                    Current (nA)  Note
 tail                      150           three units, 50 of it for the replica
 input pair                50 + 50
 replica of an input       50            its gate and well are cms, the summing-node common mode
-replica follower          50            6/0.5 µm, holds the replica drain near the folding level
+replica follower          50            24/0.5 µm, holds the replica drain at the folding level
 fixed folding sinks       100 + 100
 trimmed folding sinks     50 + 50       nominal, 0 to 100 from the common-mode loop
 top sources               100 + 100     four parallel pairs of series units per side
@@ -56,7 +56,9 @@ sit on cms, forward-biased by one Vsg, and the pair is 6 µm wide. At 4 µm with
 starved at ss_cold (77 mV), and every step in width raises the gate conductance and with it the differential
 gate current ΔI, so the width stops at 6 µm (lna_op and the 30 mismatch samples at ff_hot for 4, 5, 6 and 8 µm,
 schematic). The follower of the replica went from 1/1 µm to 6/0.5 µm, because with the lower cms its Vsg pushed the
-replica's sink stack out of saturation at tt and ff_hot.
+replica's sink stack out of saturation at tt and ff_hot, and then to 24/0.5 µm, because at 6/0.5 µm the stack was
+still close enough to the edge at ff_hot to let the common mode move current between the replica and the pair
+(doc/failures/cmrr-ff-hot.rst).
 
 The channel stays short, 0.5 µm, because the headroom needs a large W/L and the differential gate current grows
 with the square root of W/L at a given area: the overlap conductance grows with W, the pair's offset falls with
@@ -239,8 +241,11 @@ held through a pseudo-resistor, and that node carries the gate tunnelling of the
 about a picoampere at ff_hot, which a pseudo-resistor carries only with some 100 mV across it. It is not built
 (``lna-cm-lowpass``). The measured cmrr follows from other causes. At ss_cold the tail at the edge of saturation
 turned common mode into a differential signal (doc/failures/cmrr-ss-cold.rst), which the headroom mends. At
-ff_hot the low-noise stage converts the common mode at −30.5 dB in the worst sample with its tail following at
-−0.2 dB, so the cause there is not the tail; it has not been found.
+ff_hot the replica's sink stack near the edge of saturation let the common mode move current between the replica
+and the pair, which the trimmed sinks took up and their mismatch turned into a differential signal
+(doc/failures/cmrr-ff-hot.rst), which the wider follower mends. `signoff sim signoff/sukfe.toml cmrr --corner
+tt,ss_cold,ff_hot --samples 30` (schematic, build of commit 1f05ae1) reads at least 67.15, 62.91 and 62.27 dB,
+every sample met.
 
 Noise
 -----

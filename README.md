@@ -49,7 +49,7 @@ Every analog figure below is from the schematic with estimated wire loads, never
 | band_low | at most 0.5 Hz | 0.117 Hz (0.012 at tt, 0.003 at ss_cold) | ff_hot | schematic | met |
 | band_high | at least 150 Hz | 188 Hz (636 greatest) | ss_cold | schematic | met |
 | noise | at most 5 uVrms | 57.7 uVrms (53.5 at tt, 52.6 at ss_cold); out of reach after three recorded attempts | ff_hot | schematic | no |
-| cmrr | at least 60 dB, every sample | 66.96 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` on commit 6a6ff78's circuit), ss_cold reads at least 62.79 dB in all 30 samples and ff_hot 57.70 dB in sample 11 and at least 60 dB in the other 29 (cmrr-ff-hot) | tt, 30 samples | schematic | met at tt |
+| cmrr | at least 60 dB, every sample | 66.96 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` on commit 1f05ae1's circuit), tt reads at least 67.15 dB, ss_cold 62.91 dB and ff_hot 62.27 dB, every sample met | tt, 30 samples | schematic | met at tt |
 | supply_active | at most 4.2 uA | 1.18 uA, with clk32k running through 33 periods of the window | tt | schematic | met |
 | supply_sleep | at most 50 nA | 43.27 nA. Outside CI, the sleep bench (`signoff sim benches/blocks/sleep.toml sleep --corner ff_hot`) puts 40.89 nA of it in aon, over aon's 15 nA share (aon-sleep-share), and the power-on reset's own bench reads 1.46 nA | ff_hot | schematic | met |
 | pm_lna | at least 55 deg | 97.7 deg | ss_cold | schematic | met |
@@ -125,7 +125,7 @@ Against the CI run of 4c5629e (1244 s wall, 6,841 s CPU) the small-signal benche
 | What | Command | Figure | Source |
 |---|---|---|---|
 | low-noise stage at its dc point | `signoff sim benches/blocks/lna.toml lna_op --corner tt,ss_cold,ff_hot` and `signoff sim benches/blocks/crossings.toml lna_op --corner ss_cold_bcs,ff_hot_1v08,ff_hot_wcs` | tail 526, 265, 861, 265, 622 and 861 mV from vdda; least saturation margin 49, 53, 25, 53, 26 and 25 mV | schematic |
-| cmrr at every corner | `signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` | least 66.96, 62.79 and 57.70 dB; one ff_hot sample below 60 dB (cmrr-ff-hot) | schematic |
+| cmrr at every corner | `signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` | least 67.15, 62.91 and 62.27 dB, all 90 samples met (commit 1f05ae1) | schematic |
 | low-noise stage over mismatch | `signoff sim benches/blocks/lna_mismatch.toml lna_op --corner ff_hot --samples 30` | lower corner 0.087 to 0.383 Hz, 21 of 30 above 0.1 Hz; ΔI sigma 29 fA (lna-mismatch) | schematic |
 | wake-up followed to 4 s at ff_hot | `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, then with `--samples 6` | nominal 6.46 mV from 4 ms to 4 s; six samples 304 to 503 mV against 20 mV (lna-mismatch) | schematic |
 
