@@ -219,8 +219,8 @@ the fourth.
    * - U5
      - The startup bench passes with the start-up branch cut, because vdda ramps with bias_en.
      - moderate
-     - Not built yet: the bench is to hold the reference at zero current with vdda up.
-     - Listed as ``startup-branch`` in signoff/pending.
+     - The startup bench enables a copy from the disable switches' rails with vdda settled, and repeats its five held states with vdda and ``bias_en`` up, each judged 488 us (16 clk32k cycles) after release. The core starts from its own leakage within 366 us at ss_cold, so a reference with its start-up branch cut still passes (doc/notes/iref.rst).
+     - startup at every corner in signoff/sukfe.toml, with the cut branch planted as the fault ``iref_startup_cut`` (tests/faults/iref_startup_cut.patch), which it does not catch. Listed as ``startup-branch`` and ``sukfe:faults:iref_startup_cut`` in signoff/pending.
    * - U6
      - No detection figure includes the chain's own noise, because devices are silent in transient.
      - serious

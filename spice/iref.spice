@@ -29,8 +29,8 @@ xinn enb bias_en vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u
 xoffp vgp bias_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xoffn vgn enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* start-up: kick is high while the core is off, and pulls vgp down until vgn rises
-* wide short pmos leaks far more than the long nmos sense at zero current, so kick recovers from any held state
+* start-up: kick is precharged high while bias_en is low, and pulls vgp down until vgn rises
+* at zero current with bias_en high this pmos leaks kick up at ff_hot, but at tt and ss_cold the sense out-leaks it and kick stays low
 xkl kick vdda vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * precharge kick while disabled, so start-up does not wait for leakage
 xkp kick bias_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
