@@ -4,6 +4,7 @@ detection of a synthetic ECG from power-down
 * 225 time points
 .include ../build/cases/clock140.inc
 .include wakeup.inc
+vgain gain_pin 0 {vdd}
 .include ../tests/cases/ecg.inc
 
 .tran 10u 0.6 0 50u uic

@@ -19,7 +19,7 @@ ren en_pin en 1k
 rclk clk_pin clk32k 1k
 .include ../build/cases/strobe.inc
 rstrobe strobe_pin strobe 1k
-vgain gain_pin 0 {vdd}
+* each bench sets its gain_pin source
 rgain gain_pin gain 1k
 * threshold code 3
 vthr1 thr_high 0 {vdd}

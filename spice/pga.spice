@@ -5,7 +5,10 @@
 .subckt pga vdda vss in out vcm fs boost gain ib ib_pr
 xota vdda vss pos sum out boost ib pga_ota
 
-* input caps, the switched half is tied to vss at 40 db so the loop sees the same feedback factor
+* input caps, the switched half moves between in and vcm
+* at 40 db the half rests on vcm, the level that in and sum sit at, so a gain change moves no charge onto cf and
+* aout takes its new gain at once; tied to vss it stepped aout by the half's 0.6 v to a rail, and a fast-settle
+* cannot clear that on a live r-wave
 xcin1 sum in cap_cmim w=25.82u l=25.82u
 xcin2 sum half cap_cmim w=25.82u l=25.82u
 xcf sum out cap_cmim w=25.82u l=25.82u
@@ -30,8 +33,11 @@ xprb vdda vss fs vcm ib_pr gate prbias
 xgip gainb gain vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xgin gainb gain vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* transmission gate to the switched half, and its tie at 40 db
+* transmission gate to the switched half at 46 db, and its switch to vcm at 40 db
+* the vcm switch is an nmos alone: a pmos there would forward-bias its drain into the well on vdda whenever the
+* header is off and vcm is driven, and the half needs only to settle within a millisecond, which the nmos does
+* at its 0.48 v of drive at 1.08 v
 xtgn in gain half vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtgp in gainb half vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtie half gainb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xtvn vcm gainb half vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends pga
