@@ -214,8 +214,8 @@ the fourth.
    * - U4
      - Switching gain while awake steps aout to a rail through the gain stage's switched half.
      - serious
-     - Not built yet: the switched half is to move between its input and vcm.
-     - Listed as ``gain-switch`` in signoff/pending.
+     - The switched half moves between bpf_out and vcm, which sit at the same dc level, so a switch moves no charge onto Cf (doc/notes/miller.rst).
+     - benches/blocks/gain_switch.toml outside CI: gain_switch at tt and ss_cold, and detect_switch, the detection record switched to 40 dB on its first R peak, at tt.
    * - U5
      - The startup bench passes with the start-up branch cut, because vdda ramps with bias_en.
      - moderate
@@ -244,5 +244,5 @@ the fourth.
    * - V4
      - A gain switch by fast-settle re-zeros the gain stage on a live R-wave.
      - moderate
-     - No fast-settle on a gain switch; the switched half is to move between its input and vcm (U4).
-     - Listed as ``gain-switch`` in signoff/pending.
+     - No fast-settle on a gain switch; the switched half moves between its input and vcm (U4).
+     - detect_switch in benches/blocks/gain_switch.toml at tt, outside CI (U4).

@@ -44,3 +44,31 @@ Its load is now 0.3/10 µm and its second-stage PMOS 16 fingers of the same size
 The follower keeps within 1 mV up to 361 mV above vcm at ss_cold, where its floating inputs settle 68 mV above vcm (miller_leak, schematic).
 The boost-end step of the bandpass output grew to 75 to 81 mV in bpf_gap and has settled by the release.
 The gain stage keeps the wide, short load.
+
+Gain switch
+-----------
+
+The gain stage has Cin of two 1 pF units, one of them switched, and Cf of 1 pF. At 46 dB both units take bpf_out,
+and at 40 dB the switched half rests on vcm. bpf_out and vcm sit at the same dc level, so the half holds the same
+charge in either position, and a change of ``gain`` while awake moves no charge onto Cf. The charge that the half
+carries at the moment of the switch leaves with it, and aout takes the new gain at once, with no memory of the old
+one, even on an R peak. The earlier tie of the half to vss stepped aout by the 0.6 V across the half, towards a
+rail, and a fast-settle on the switch would have re-zeroed the stage on whatever signal it carried.
+
+The vcm side is one NMOS switch, not a transmission gate (doc/failures/gain-switch-vcm-pmos.rst).
+
+benches/blocks/gain_switch.sp wakes the chain from power-down with the 300 mV electrode offset and no ECG, switches
+``gain`` to 40 dB at 10 ms and back to 46 dB at 60 ms, and reads the largest excursion of aout from vcm from 4 ms
+to 50 ms after each switch (``signoff sim benches/blocks/gain_switch.toml gain_switch --corner tt,ss_cold``,
+schematic, commit cc0f192). It is outside CI because one corner takes about 8 minutes.
+
+======== ================= ================= ==================================
+Corner   after 46 to 40 dB after 40 to 46 dB largest in the first 4 ms after a switch
+======== ================= ================= ==================================
+tt       4.59 mV           4.45 mV           4.57 mV
+ss_cold  3.68 mV           3.20 mV           3.68 mV
+======== ================= ================= ==================================
+
+The limit is 20 mV. Each excursion is below the wake row's 6.45 mV at tt in the CI run of 6a6ff78, and the first
+4 ms after each switch read within 0.02 mV of the whole window.
+
