@@ -5,6 +5,7 @@ detection of a synthetic ECG from power-down
 .include ../build/cases/clock140.inc
 .include wakeup.inc
 vgain gain_pin 0 {vdd}
+vthr0_pin thr0_pin 0 {vdd}
 .include ../tests/cases/ecg.inc
 
 .tran 10u 0.6 0 50u uic

@@ -13,6 +13,7 @@ supply current asleep and awake, from vdd and vcm
 .include ../build/cases/clock240.inc
 .include wakeup.inc
 vgain gain_pin 0 {vdd}
+vthr0_pin thr0_pin 0 {vdd}
 vecg ecgp ecgn 0
 
 * the first step follows the 1 us print step, because from 10 us the run at ss_cold ended in nan at the first

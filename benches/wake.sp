@@ -5,6 +5,7 @@ wake-up from power-down with the electrode offset and no ECG
 .include ../build/cases/clock140.inc
 .include wakeup.inc
 vgain gain_pin 0 {vdd}
+vthr0_pin thr0_pin 0 {vdd}
 vecg ecgp ecgn 0
 
 .tran 10u 50.1m 0 20u uic

@@ -19,12 +19,12 @@ ren en_pin en 1k
 rclk clk_pin clk32k 1k
 .include ../build/cases/strobe.inc
 rstrobe strobe_pin strobe 1k
-* each bench sets its gain_pin source
+* each bench sets its gain_pin and thr0_pin sources
 rgain gain_pin gain 1k
-* threshold code 3
+* threshold code 3 while thr0_pin is high
 vthr1 thr_high 0 {vdd}
 vthr0 thr_low 0 0
-rthr0 thr_high thr0 1k
+rthr0 thr0_pin thr0 1k
 rthr1 thr_high thr1 1k
 rthr2 thr_low thr2 1k
 rthr3 thr_low thr3 1k

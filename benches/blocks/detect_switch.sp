@@ -2,6 +2,7 @@ detection of a synthetic ECG from power-down, gain switched to 40 db on the firs
 .param t_en=0.1m lna_cm={vdd-0.54}
 .include ../../build/cases/clock140.inc
 .include ../wakeup.inc
+vthr0_pin thr0_pin 0 {vdd}
 .include ../../tests/cases/ecg.inc
 
 * gain pin, 20 ns edge at the record's first r peak

@@ -2,6 +2,7 @@ gain switched from 46 to 40 db and back while awake, no ecg
 .param t_en=0.1m lna_cm={vdd-0.54}
 .include ../../build/cases/clock140.inc
 .include ../wakeup.inc
+vthr0_pin thr0_pin 0 {vdd}
 vecg ecgp ecgn 0
 
 * gain pin, 20 ns edges, down to 40 db at 10 ms and back at 60 ms
