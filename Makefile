@@ -3,9 +3,9 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
 CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
-.PHONY: all rtl logic cases netlists test check demo crossings trace clean
+.PHONY: all rtl logic cases netlists layout layout-png test check demo crossings trace clean
 
-all: netlists rtl cases
+all: netlists rtl cases layout
 
 rtl: build/rtl/seq.vvp build/rtl/aon.v build/rtl/logiccells.v build/rtl/logiccells_ones.v
 
@@ -77,6 +77,17 @@ build/cases/late_clock_1ms.inc build/cases/late_clock_10ms.inc: build/cases/late
 
 tests/cases/ecg.inc: python/sukfe/ecg.py
 	PYTHONPATH=python $(PYTHON) -m sukfe.ecg $@ --seed 1
+
+# the kit's PCell library needs the klayout module, which PYTHON_EXE has on these machines
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/gds/lna.gds
+
+build/gds/lna.gds: layout/lna.py spice/lna.spice spice/lna_ota.spice spice/lna_cmfb.spice spice/pseudores.spice spice/prbias.spice
+	$(LAYOUT_PYTHON) layout/lna.py
+
+layout-png: build/gds/lna.gds
+	$(LAYOUT_PYTHON) layout/png.py build/gds/lna.gds doc/lna_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -87,6 +87,77 @@ lna       vdda vss inp inn outp outn fbp fbn cmo cmi fs ib_ota ib_cm ib_pr
           cmi are joined in the level above)
 ========= =====================================================================================
 
+Layout
+------
+
+.. image:: ../lna_layout.png
+
+layout/lna.py draws the stage from the kit's PCells and writes build/gds/lna.gds (`make layout`), and
+`make layout-png` renders doc/lna_layout.png from that file. The script reads the five schematic decks, so every
+transistor is drawn with the schematic's w, l and ng, and it stops if the capacitors of lna.spice differ from the
+array. The stage measures 574.8 µm by 261.4 µm.
+
+The capacitors form one array of 13 by 8 units inside a ring of 42 dummy units, at a pitch of 18.8 µm. Each row
+belongs to one side, in the order p n n p p n n p from the bottom, so both sides share one centroid in both
+directions. The four Cf units sit in the centre column, those of the p side in the two middle rows and those of
+the n side in the rows next to them. The Cin top plates of each half row are joined on TopMetal2 and meet spines
+on both sides of the array (sump on TopMetal1, sumn on TopMetal2), the bottom plates of each row are joined on
+Metal4 and meet the inp (Metal3) and inn (Metal4) spines on the left, and the Cf plates leave the centre column
+on TopMetal2 (top) and Metal3 (bottom). Each dummy has its two plates joined through a TopVia1 tab on the outer side
+of the ring and is otherwise left floating, so LVS drops it.
+
+The transistors stand in two rows on either side of a routing channel that holds one Metal4 track per net. Each
+source and drain is gathered on a Metal2 bar beside its device, and every terminal drops straight to its track on
+Metal3. The upper row's drops sit on a 1.2 µm grid and the lower row's half a step over, so the two rows never
+meet. The array's nets come down to the channel on Metal5. The summing nodes take the outer tracks beside vdda
+and vss, and cmo and cmi are kept apart, since the common-mode loop is measured broken between them.
+
+================== ======================================================================================
+Group              Arrangement
+================== ======================================================================================
+input pair         xm1 and xm2 drawn as two halves of 3 µm each, in one row as dummy A B B A dummy
+cmfb pairs         xma1 with xma2 and xmb1 with xmb2, as halves of 2 µm, A B B A in each well
+folding sinks      each of xmsp1 to xmsp3 and xmsn1 to xmsn3 as two halves of 2 µm (ng 2), p n n p at each
+                   level of the stack
+trimmed sinks      xmcp and xmcn as halves of 1 µm, p n n p
+pseudo-resistors   xrp2 and xrp1 to the left of the input pair, xrn1 and xrn2 mirrored to its right
+================== ======================================================================================
+
+Each group of PMOS devices has its own n-well, 2 µm or more from the next, with an ntap strip along its far
+side, and each NMOS group has a ptap strip there. The dummies of the input pair have gate, source and drain on
+cms.
+
+============== ==================================================================
+Well           Devices
+============== ==================================================================
+cms            input pair, its dummies, replica xmr and follower xmrf
+xrp1.mid ...   one well for each pseudores instance, on its own mid node
+sa, sb         the two cmfb pairs
+nx             xmpp
+gate           xpf of prbias, whose well is its source
+vdda           every other PMOS device
+============== ==================================================================
+
+The script measures two rules on the shapes it drew and prints them at the end of its run. The signoff run
+remains the judge of both.
+
+=================================================================== ========= ======
+Measured on this layout                                             Value     Rule
+=================================================================== ========= ======
+LU.b, farthest N+ outside an n-well from a substrate tie            3.45 µm   20 µm
+space beside Metal1 wider than 0.3 µm                               0.86 µm   0.22 µm
+space beside Metal2 to Metal5 wider than 0.39 µm over 1 µm of run   0.30 µm   0.24 µm
+space beside Metal5 wider and running more than 10 µm (array)       1.27 µm   0.6 µm
+TopMetal2 wider than 5 µm                                           none
+=================================================================== ========= ======
+
+`signoff run signoff/lna.toml --only drc,lvs,pex` on this layout finds no DRC violation, matches 186 devices and
+the 14 ports, and extracts 2957 fF of wiring capacitance. In that extracted netlist each summing node carries
+about 390 fF of wiring (sump 100 fF and sumn 175 fF of it to vss, 68 fF between them), cmo and cmi are coupled by
+0.9 fF, and each output carries 73 fF. `signoff run signoff/lna.toml --only spec` on that netlist reads a
+common-mode phase margin (pm_lna_cm) of 87.7° at ff_hot, the least of the three corners, against 55°. The lna_loop
+bench's operating point converged there only through ngspice's transient fallback.
+
 Operating point and release
 ---------------------------
 
