@@ -19,10 +19,8 @@ xiref vdda 0 vdda ib_ota ib_cm ib_bpf ib_pga ib_prl ib_prb ib_prp iref
 rinp vcm inp 10k
 rinn vcm inn 10k
 
-* stage under test
+* stage under test, drawn, so its outputs carry their extracted wiring in place of an estimate
 xlna vdda 0 inp inn outp outn fbp fbn cmo cmi 0 ib_ota ib_cm ib_prl lna
-cw_outp outp 0 40f
-cw_outn outn 0 40f
 
 * load
 xbpf vdda 0 outp outn bpf_out vcm fs 0 ib_bpf ib_prb bpf

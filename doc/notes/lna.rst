@@ -155,8 +155,20 @@ TopMetal2 wider than 5 µm                                           none
 the 14 ports, and extracts 2957 fF of wiring capacitance. In that extracted netlist each summing node carries
 about 390 fF of wiring (sump 100 fF and sumn 175 fF of it to vss, 68 fF between them), cmo and cmi are coupled by
 0.9 fF, and each output carries 73 fF. `signoff run signoff/lna.toml --only spec` on that netlist reads a
-common-mode phase margin (pm_lna_cm) of 87.7° at ff_hot, the least of the three corners, against 55°. The lna_loop
-bench's operating point converged there only through ngspice's transient fallback.
+common-mode phase margin (pm_lna_cm) of 87.7° at ff_hot, the least of the three corners, against 55°. With the
+40 fF output estimates taken out of lna_loop, since the drawn outputs carry their own wiring, the whole
+`signoff run signoff/lna.toml` reads 87.8°, 89.1° and 89.4° at ff_hot, tt and ss_cold. The lna_loop bench's operating
+point converges there only through ngspice's transient fallback.
+
+The summing nodes are not yet matched in their wiring. Of about 390 fF on each, sump has 100 fF to vss and 36 fF to
+vdda, and sumn 175 fF to vss, so about 40 fF more of sumn's wiring goes to a fixed node. A common mode that the
+summing nodes follow drives that difference through Cf as a differential charge, about 40 fF / 0.8 pF of the
+common mode at the stage's output, or some −54 dB referred to the input, which the cmrr row would not meet once
+the chain simulates the drawn stage.
+
+The layout fault ``lna_cin_via`` in signoff/lna.toml leaves out the TopVia2 of one Cin unit on the sump side, so
+that unit's top plate floats. lvs refuses it (5 cap_cmim groups in the layout against 4 in the schematic, one
+unmatched net), while drc still passes.
 
 Operating point and release
 ---------------------------
@@ -236,21 +248,23 @@ Mismatch
 30 fixed-seed samples at ff_hot, schematic:
 `signoff sim benches/blocks/lna_mismatch.toml lna_op --corner ff_hot --samples 30` (a configuration of the
 project's own outside signoff/, with its row on the lower corner at 0.1 Hz). The first two columns are the first
-build and the build of dcf8903, whose output ramp came from lna_tran as well.
+build and the build of dcf8903, whose output ramp came from lna_tran as well. The last two are the build of
+6a6ff78 and the present one (commit 1f05ae1, the wider replica follower).
 
-=============================================== ================ ==================== ====================
-Figure                                          first build      dcf8903              present
-=============================================== ================ ==================== ====================
-lower corner at dc (Hz)                         1.16 to 7.08     0.065 to 0.52        0.087 to 0.383
-samples with the lower corner above 0.1 Hz      30               10                   21
-pseudo-resistor current (pA, largest)           72               2.2                  5.4 (sample 2)
-ΔI, difference of the two sides at dc (fA)      not printed      σ 25, −84 to +50     σ 29, −100 to +44
-gain at 10 Hz (dB)                              −34.1 to 27.8    27.28 to 27.73       26.16 to 27.75
-least saturation margin at dc (mV)              not printed      not printed          −74 to 37
-output ramp, 1 to 50 ms after release (mV)      not run          σ 6.6, −18.4 to 10.7 not run
-=============================================== ================ ==================== ====================
+=============================================== ================ ==================== ==================== ====================
+Figure                                          first build      dcf8903              6a6ff78              present
+=============================================== ================ ==================== ==================== ====================
+lower corner at dc (Hz)                         1.16 to 7.08     0.065 to 0.52        0.087 to 0.383       0.087 to 0.386
+samples with the lower corner above 0.1 Hz      30               10                   21                   19
+pseudo-resistor current (pA, largest)           72               2.2                  5.4 (sample 2)       5.5
+ΔI, difference of the two sides at dc (fA)      not printed      σ 25, −84 to +50     σ 29, −100 to +44    σ 35, −100 to +113
+gain at 10 Hz (dB)                              −34.1 to 27.8    27.28 to 27.73       26.16 to 27.75       26.10 to 27.75
+least saturation margin at dc (mV)              not printed      not printed          −74 to 37            −75 to 40
+output ramp, 1 to 50 ms after release (mV)      not run          σ 6.6, −18.4 to 10.7 not run              not run
+=============================================== ================ ==================== ==================== ====================
 
-ΔI stays above its 18 fA budget and the lower corner above 0.1 Hz in 21 of 30 samples. Sizing does not move it:
+ΔI stays above its 18 fA budget and the lower corner above 0.1 Hz in 19 of 30 samples. The wider follower moves
+no device of the pair, but each sample's dc point lies where the gate currents balance, and it moved with it. Sizing does not move it:
 over pair widths of 4 to 8 µm with the wells on cms σ(ΔI) read 21 to 34 fA (30 samples each, same command on
 copies of the stage), against 25 fA for the 4 µm pair on its tail, because the overlaps that carry the gate current see only
 0.14 to 0.25 V at ff_hot, so less oxide voltage on the source side gains little, and the drain side is set by the
@@ -294,7 +308,9 @@ from 4 ms to 4 s and reads 1.37 mV at 4 s, since the bandpass stage's drift is m
 largest distance of aout from vcm from 4 ms to 4 s reads 304, 317, 384, 392, 471 and 503 mV against 20 mV, the low-noise
 outputs are 0.11 to 0.32 V apart at 4 s, and aout is already 14 to 68 mV from vcm at 50 ms. This is ΔI of the
 previous section ramping the outputs at ΔI/Cf until the pseudo-resistors carry it, and it stays open as
-``lna-mismatch``.
+``lna-mismatch``. These figures are from the build of 6a6ff78. On the build of 388bb29 (wider replica follower,
+gain stage's switched half on vcm) the same commands read 6.46 mV nominal and 304 to 503 mV over the six samples,
+with the low-noise outputs up to 0.32 V apart at 4 s.
 
 The transient figures at femtoampere nodes carry a solver error as well. lna_tran at ss_cold has the summing
 nodes rising by 2 mV in 50 ms, which calls for about 0.8 pA into 20 pF, more than the 0.3 pA of gross gate current,
