@@ -25,8 +25,6 @@ rinn vcm inn 10k
 
 * stage under test, opened at its feedback and common-mode ports
 xlna vdda vss inp inn outp outn fbp fbn cmo cmi vss ib_ota ib_cm ib_prl lna
-cw_lna_outp outp vss 40f
-cw_lna_outn outn vss 40f
 
 * next stages
 xbpf vdda vss outp outn bpf_out vcm fs vss ib_bpf ib_prb bpf
@@ -46,8 +44,6 @@ rinn vcm inn 10k
 
 * driving stage
 xlna vdda vss inp inn lna_outp lna_outn lna_outn lna_outp lna_cm lna_cm vss ib_ota ib_cm ib_prl lna
-cw_lna_outp lna_outp vss 40f
-cw_lna_outn lna_outn vss 40f
 
 * stage under test, wired by hand around the break; keep it in step with spice/bpf.spice
 xota vdda vss pos neg drive vss ib_bpf bpf_ota
@@ -82,8 +78,6 @@ rinn vcm inn 10k
 
 * driving stages
 xlna vdda vss inp inn lna_outp lna_outn lna_outn lna_outp lna_cm lna_cm vss ib_ota ib_cm ib_prl lna
-cw_lna_outp lna_outp vss 40f
-cw_lna_outn lna_outn vss 40f
 xbpf vdda vss lna_outp lna_outn bpf_out vcm fs vss ib_bpf ib_prb bpf
 cw_bpf_out bpf_out vss 10f
 
@@ -114,7 +108,7 @@ xcomp vdda vss out vcm vss decision comp
 
 * each loop opened by a zero-volt source and a current source, both silent at dc, so the operating
 * point is that of the closed chain; the low-noise outputs return crossed, outp through fbn and outn through fbp
-xlna vdda 0 vcm fs lna_outp lna_outn lna_fbp lna_fbn lna_cmo lna_cmi lna_loop
+xlna_loop vdda 0 vcm fs lna_outp lna_outn lna_fbp lna_fbn lna_cmo lna_cmi lna_loop
 vlna_p lna_outp lna_fbn dc 0 ac 0
 vlna_n lna_outn lna_fbp dc 0 ac 0
 ilna_p 0 lna_fbn dc 0 ac 0
@@ -137,7 +131,7 @@ ipga 0 pga_out dc 0 ac 0
 set num_threads=1
 save lna_outp lna_outn lna_fbp lna_fbn lna_cmo lna_cmi bpf_drive bpf_out pga_drive pga_out
 save vlna_p#branch vlna_n#branch vlna_cm#branch vbpf#branch vpga#branch
-save vcm xlna.xlna.vref xbpf.lna_outp xbpf.lna_outn xpga.bpf_out
+save vcm xlna_loop.xlna.vref xbpf.lna_outp xbpf.lna_outn xpga.bpf_out
 
 * the pseudo-resistor nodes of the miller stages defeat newton at every corner, so the
 * operating point is the released chain 100 ms after power-up, reached by a transient op
@@ -148,7 +142,7 @@ optran 0 0 0 20u 100m 0
 * operating point offsets
 op
 let lna_op_offset_mv = (v(lna_outp) - v(lna_outn))*1000
-let lna_cm_op_offset_mv = ((v(lna_outp) + v(lna_outn))/2 - v(xlna.xlna.vref))*1000
+let lna_cm_op_offset_mv = ((v(lna_outp) + v(lna_outn))/2 - v(xlna_loop.xlna.vref))*1000
 let bpf_op_offset_mv = (v(bpf_out) - v(vcm))*1000
 let pga_op_offset_mv = (v(pga_out) - v(vcm))*1000
 let lna_source_op_offset_mv = (v(xbpf.lna_outp) - v(xbpf.lna_outn))*1000
