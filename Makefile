@@ -3,9 +3,9 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
 CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
-.PHONY: all rtl logic cases netlists layout layout-png test check demo crossings trace clean
+.PHONY: all rtl logic cases netlists layout layout-png extracted test check demo crossings trace clean
 
-all: netlists rtl cases layout
+all: netlists rtl cases layout extracted
 
 rtl: build/rtl/seq.vvp build/rtl/aon.v build/rtl/logiccells.v build/rtl/logiccells_ones.v
 
@@ -85,6 +85,13 @@ layout: build/gds/lna.gds
 
 build/gds/lna.gds: layout/lna.py spice/lna.spice spice/lna_ota.spice spice/lna_cmfb.spice spice/pseudores.spice spice/prbias.spice
 	$(LAYOUT_PYTHON) layout/lna.py
+
+# the chain benches probe the drawn stage by its schematic names, which Magic's extraction does not keep
+extracted: build/extracted/lna_named.spice
+
+build/extracted/lna_named.spice: build/gds/lna.gds python/sukfe/extracted.py
+	signoff extract signoff/lna.toml lna
+	PYTHONPATH=python $(PYTHON) -m sukfe.extracted build/extracted/lna.spice $@
 
 layout-png: build/gds/lna.gds
 	$(LAYOUT_PYTHON) layout/png.py build/gds/lna.gds doc/lna_layout.png
