@@ -3,7 +3,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
 CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
-.PHONY: all rtl logic cases netlists layout layout-png test check demo crossings trace clean
+.PHONY: all rtl logic cases netlists layout layout-png wiring test check demo crossings trace clean
 
 all: netlists rtl cases layout
 
@@ -88,6 +88,11 @@ build/gds/lna.gds: layout/lna.py spice/lna.spice spice/lna_ota.spice spice/lna_c
 
 layout-png: build/gds/lna.gds
 	$(LAYOUT_PYTHON) layout/png.py build/gds/lna.gds doc/lna_layout.png
+
+# capacitance of the summing nodes in the extracted stage, and their mirror match
+wiring: build/gds/lna.gds
+	signoff extract signoff/lna.toml lna
+	$(PYTHON) layout/wiring.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -55,15 +55,22 @@ LOWER = [
     ["xota.xmb0", "xota.xmb1", "xota.xmb2", "xota.xmb3", "xota.xmb4"],
 ]
 
-# channel order, the summing nodes at its edges beside the supplies and cmo kept away from cmi, since the
-# common-mode loop is measured broken between them
-TRACKS = ["sump", "vdda", "outp", "fbn", "ib_ota", "cmo", "fs", "ib_cm", "cmi", "ib_pr", "gate", "fbp", "outn", "vref",
-          "vss", "sumn"]
+# channel order: the summing nodes side by side between vdda and a shield tied to vdda, the outputs likewise with
+# each output beside the feedback line that the level above joins to it, so every node of a pair has the same
+# neighbours over the same length, and cmo kept away from cmi, since the common-mode loop is measured broken
+# between them
+TRACKS = ["vdda", "sump", "sumn", "sum_shield", "outp", "fbn", "fbp", "outn", "out_shield", "ib_ota", "cmo", "fs",
+          "ib_cm", "cmi", "ib_pr", "gate", "vref", "vss"]
+SHIELDS = {"sum_shield": ("sump", "sumn"), "out_shield": ("outp", "fbn", "fbp", "outn")}
 
-# capacitor array: 13 by 8 units inside a ring of dummies, rows of one side each in the order p n n p p n n p
+# capacitor array: 13 by 8 units inside a ring of dummies, the left half rows in the order p n n p p n n p from the
+# bottom and the right half rows the other way round, so each side meets the same neighbours and the dummies as often
 PITCH = 18.8
 UNIT = 16.33
 SIDES = "pnnppnnp"
+OTHER = {"p": "n", "n": "p"}
+# inp and inn spines, this far left of the array and well clear of the outer summing-node spine
+INPUTS = {"p": 20.5, "n": 23.0}
 CENTRE = 7
 
 
@@ -278,43 +285,49 @@ def capacitor_array(x0, y0, stubs):
             rect(top, "Via4", ux + mid - 0.095, rc - 4.095, ux + mid + 0.095, rc - 3.905)
 
         if 0 < row < rows - 1:
-            side, rc = SIDES[row - 1], uy + mid
+            left, rc = SIDES[row - 1], uy + mid
+            right = OTHER[left]
             # tops: two halves of TopMetal2 out to the spines, the centre column kept for the feedback lines
-            left_end = x0 - (6.5 if side == "p" else 10.5)
-            rect(top, "TopMetal2", left_end, rc + 3, cx - 1, rc + 5)
-            right_end = right_edge + (6.5 if side == "p" else 10.5)
-            rect(top, "TopMetal2", cx + 10.5, rc + 3, right_end, rc + 5)
-            # bottoms: one Metal4 line per row out to the inp and inn spines
+            rect(top, "TopMetal2", x0 - (6.5 if left == "p" else 10.5), rc + 3, cx - 1, rc + 5)
+            rect(top, "TopMetal2", cx + 10.5, rc + 3, right_edge + (10.5 if right == "p" else 6.5), rc + 5)
+            # bottoms: the left half on its own Metal4 line, the right half's line passing under the left half, both
+            # out to the inp and inn spines
             end = unit_origin(columns - 2, 0, x0, y0)[0] + UNIT
-            rect(top, "Metal4", x0 - (12.8 if side == "p" else 15.3), rc - 4.3, end, rc - 3.7)
-            if side == "p":
-                vias(top, x0 - 12.5, rc - 4, "Metal3", "Metal4")
+            reach = {"p": INPUTS["p"] + 0.3, "n": INPUTS["n"] + 0.3}
+            rect(top, "Metal4", x0 - reach[left], rc - 4.3, cx + 0.3, rc - 3.7)
+            rect(top, "Metal4", x0 - reach[right], rc - 5.5, end, rc - 4.9)
+            rect(top, "Metal4", cx + PITCH - 0.3, rc - 5.5, end, rc - 3.7)
+            vias(top, x0 - INPUTS["p"], rc - (4 if left == "p" else 5.2), "Metal3", "Metal4")
 
     # spines and centre lines, each dropped to Metal5 below the array
     low = y0 - 6.0
-    for x, net in ((x0 - 5.5, "sump"), (right_edge + 5.5, "sump")):
+    for x, net in spines(x0, right_edge):
         rect(top, "TopMetal1", x - 1, low - 1, x + 1, top_row + 5)
         for row, side in enumerate(SIDES, 1):
-            if side == "p":
+            if "sum" + (side if x < x0 else OTHER[side]) == net:
                 rc = y0 + row * PITCH + mid
                 rect(top, "TopVia2", x - 0.45, rc + 3.55, x + 0.45, rc + 4.45)
         drop_top_metal1(x, low, net, stubs)
-    for x, net in ((x0 - 9.5, "sumn"), (right_edge + 9.5, "sumn")):
-        rect(top, "TopMetal2", x - 1, low - 1, x + 1, top_row + 5)
-        drop_top_metal2(x, low, net, stubs)
-    rect(top, "Metal3", x0 - 12.8, low, x0 - 12.2, top_row - 3.7)
-    rect(top, "Metal4", x0 - 15.3, low, x0 - 14.7, top_row - 3.7)
-    label("inp", "Metal3", x0 - 12.5, low + 1)
-    label("inn", "Metal4", x0 - 15.0, low + 1)
+    for side, layer in (("p", "Metal3"), ("n", "Metal4")):
+        x = x0 - INPUTS[side]
+        rect(top, layer, x - 0.3, low, x + 0.3, top_row - 3.7)
+        label("in" + side, layer, x, low + 1)
 
-    lines = {"fbp": (cx + 2.5, y0 + 5 * PITCH + mid), "fbn": (cx + 7.0, y0 + 6 * PITCH + mid)}
+    # the feedback lines and the summing-node centre lines all run up to row 6, so each pair has one length
+    lines = {"fbp": (cx + 2.5, y0 + 6 * PITCH + mid), "fbn": (cx + 7.0, y0 + 6 * PITCH + mid)}
     for (net, (x, end)), depth in zip(lines.items(), (low, low - 4)):
         rect(top, "TopMetal2", x - 1, depth - 1, x + 1, end + 1)
         drop_top_metal2(x, depth, net, stubs)
-    for net, x, end in (("sump", cx - 4, y0 + 5 * PITCH + mid + 4), ("sumn", cx - 6, y0 + 6 * PITCH + mid + 4)):
+    for net, x, end in (("sump", cx - 4, y0 + 6 * PITCH + mid + 4), ("sumn", cx - 6, y0 + 6 * PITCH + mid + 4)):
         route(top, "Metal3", x, low, x, end)
         vias(top, x, low, "Metal3", "Metal5")
         stubs.append((net, x, low, 0))
+
+
+def spines(x0, right_edge):
+    # both spines on TopMetal1, sump inside on the left and sumn inside on the right, so each node has one inner
+    # and one outer spine of the same length
+    return ((x0 - 5.5, "sump"), (x0 - 9.5, "sumn"), (right_edge + 5.5, "sumn"), (right_edge + 9.5, "sump"))
 
 
 def dummy_short(ux, uy, side):
@@ -401,13 +414,38 @@ def main():
     capacitor_array(width / 2 - array_width / 2, ROW_GAP + ARRAY_GAP, stubs)
 
     # channel: one Metal4 track per net, every stub straight down or up to it
-    nets = sorted({net for net, *_ in stubs} - set(TRACKS), key=lambda net: (net in ("vss", "sumn"), net))
-    nets = TRACKS[:-2] + [net for net in nets if net not in TRACKS] + TRACKS[-2:]
+    nets = sorted({net for net, *_ in stubs} - set(TRACKS))
+    nets = TRACKS[:-1] + nets + TRACKS[-1:]
     if len(nets) > CHANNEL:
         raise SystemExit(f"{len(nets)} nets exceed the channel")
     track = {net: -TRACK * (n + 1) for n, net in enumerate(nets)}
+    extent = {net: [x for name, x, _, _ in stubs if name == net] for net in nets}
+    for group in SHIELDS.values():
+        span = [x for net in group for x in extent[net]]
+        for net in group:
+            extent[net] = [min(span), max(span)]
+
+    # each shield runs the length of both its neighbours and joins vdda on Metal3 beyond both ends of every track
+    # above it, where no stub passes
+    taken = [x for _, x, _, _ in stubs]
+    for shield in SHIELDS:
+        above = [x for net in nets[1:nets.index(shield)] for x in extent[net]]
+        jumpers = []
+        for start, step in ((math.floor(min(above) / GRID) - 1, -1), (math.ceil(max(above) / GRID) + 1, 1)):
+            k = start
+            while any(abs(k * GRID - x) < 0.9 for x in taken):
+                k += step
+            jumpers.append(k * GRID)
+            taken.append(k * GRID)
+            route(top, "Metal3", k * GRID, track["vdda"], k * GRID, track[shield])
+            for net in ("vdda", shield):
+                vias(top, k * GRID, track[net], "Metal3", "Metal4")
+        position = nets.index(shield)
+        extent[shield] = jumpers + extent[nets[position - 1]] + extent[nets[position + 1]]
+        extent["vdda"] += jumpers
+
     for net in nets:
-        xs = [x for name, x, _, _ in stubs if name == net]
+        xs = extent[net]
         route(top, "Metal4", min(xs) - 0.3, track[net], max(xs) + 0.3, track[net])
         if net in PORTS:
             label(net, "Metal4", min(xs), track[net])

@@ -97,20 +97,28 @@ layout/lna.py draws the stage from the kit's PCells and writes build/gds/lna.gds
 transistor is drawn with the schematic's w, l and ng, and it stops if the capacitors of lna.spice differ from the
 array. The stage measures 574.8 µm by 261.4 µm.
 
-The capacitors form one array of 13 by 8 units inside a ring of 42 dummy units, at a pitch of 18.8 µm. Each row
-belongs to one side, in the order p n n p p n n p from the bottom, so both sides share one centroid in both
-directions. The four Cf units sit in the centre column, those of the p side in the two middle rows and those of
-the n side in the rows next to them. The Cin top plates of each half row are joined on TopMetal2 and meet spines
-on both sides of the array (sump on TopMetal1, sumn on TopMetal2), the bottom plates of each row are joined on
-Metal4 and meet the inp (Metal3) and inn (Metal4) spines on the left, and the Cf plates leave the centre column
-on TopMetal2 (top) and Metal3 (bottom). Each dummy has its two plates joined through a TopVia1 tab on the outer side
-of the ring and is otherwise left floating, so LVS drops it.
+The capacitors form one array of 13 by 8 units inside a ring of 42 dummy units, at a pitch of 18.8 µm. Each half
+row belongs to one side. The left halves run p n n p p n n p from the bottom and the right halves the other way
+round, so both sides share one centroid in both directions and meet their own units, the other side's units and
+the dummy ring along equally many edges. The centre column belongs to the left halves, and its four
+Cf units sit in it, those of the p side in the two middle rows and those of the n side in the rows next to them.
+The Cin top plates of each half row are joined on TopMetal2 and meet two TopMetal1 spines on each side of the
+array, sump inside and sumn outside on the left and the reverse on the right, so each summing node has one inner
+and one outer spine of the same length. The bottom plates of each half row are joined on Metal4 and meet the inp
+(Metal3) and inn (Metal4) spines on the left, 20.5 and 23 µm clear of the array, and the right half's line passes
+under the left half. The Cf plates leave the centre column on TopMetal2 (top) and Metal3 (bottom), and the four
+lines all run up to the sixth row, so the two sides' lines have one length. Each dummy has its two plates joined
+through a TopVia1 tab on the outer side of the ring and is otherwise left floating, so LVS drops it.
 
 The transistors stand in two rows on either side of a routing channel that holds one Metal4 track per net. Each
 source and drain is gathered on a Metal2 bar beside its device, and every terminal drops straight to its track on
 Metal3. The upper row's drops sit on a 1.2 µm grid and the lower row's half a step over, so the two rows never
-meet. The array's nets come down to the channel on Metal5. The summing nodes take the outer tracks beside vdda
-and vss, and cmo and cmi are kept apart, since the common-mode loop is measured broken between them.
+meet. The array's nets come down to the channel on Metal5. The summing nodes take the two tracks below the vdda
+track at the top of the channel, over one common length, with a shield track on vdda below them. The outputs
+follow in the order outp, fbn, fbp, outn, so each output lies beside the feedback port that the level above joins to
+it, and a second vdda shield closes the group. Each shield runs the length of the tracks beside it and joins the
+vdda track on Metal3 beyond their ends. cmo and cmi are kept apart, since the common-mode loop is measured broken
+between them.
 
 ================== ======================================================================================
 Group              Arrangement
@@ -151,20 +159,47 @@ space beside Metal5 wider and running more than 10 µm (array)       1.27 µm   
 TopMetal2 wider than 5 µm                                           none
 =================================================================== ========= ======
 
-`signoff run signoff/lna.toml --only drc,lvs,pex` on this layout finds no DRC violation, matches 186 devices and
-the 14 ports, and extracts 2957 fF of wiring capacitance. In that extracted netlist each summing node carries
-about 390 fF of wiring (sump 100 fF and sumn 175 fF of it to vss, 68 fF between them), cmo and cmi are coupled by
-0.9 fF, and each output carries 73 fF. `signoff run signoff/lna.toml --only spec` on that netlist reads a
-common-mode phase margin (pm_lna_cm) of 87.7° at ff_hot, the least of the three corners, against 55°. With the
-40 fF output estimates taken out of lna_loop, since the drawn outputs carry their own wiring, the whole
-`signoff run signoff/lna.toml` reads 87.8°, 89.1° and 89.4° at ff_hot, tt and ss_cold. The lna_loop bench's operating
-point converges there only through ngspice's transient fallback.
+The whole `signoff run signoff/lna.toml` on this layout finds no DRC violation, matches 186 devices and the 14
+ports, and extracts 3533 fF of wiring capacitance. In that extracted netlist each summing node carries about 466 fF
+of wiring, cmo and cmi are coupled by 0.9 fF, and outp and outn carry 145.6 and 144.8 fF, of which 78.9 and 78.2 fF
+go to nets other than the outputs, the feedback ports, the summing nodes and the inputs. The same run reads a
+common-mode phase margin (pm_lna_cm) of 86.4°, 88.8° and 90.4° at ff_hot, tt and ss_cold against 55°, with the
+40 fF output estimates taken out of lna_loop, since the drawn outputs carry their own wiring. The lna_loop bench's
+operating point converges there only through ngspice's transient fallback.
 
-The summing nodes are not yet matched in their wiring. Of about 390 fF on each, sump has 100 fF to vss and 36 fF to
-vdda, and sumn 175 fF to vss, so about 40 fF more of sumn's wiring goes to a fixed node. A common mode that the
-summing nodes follow drives that difference through Cf as a differential charge, about 40 fF / 0.8 pF of the
-common mode at the stage's output, or some −54 dB referred to the input, which the cmrr row would not meet once
-the chain simulates the drawn stage.
+The summing nodes follow the input common mode, so any difference between their capacitances to a net that does
+not follow it turns common mode into a differential charge on Cf. 3 fF of difference is about −76 dB referred to
+the input. Their wiring is therefore drawn as a mirrored pair, in the halves of the array, in the spines and in the
+two tracks side by side between vdda and its shield in the channel. `make wiring` extracts the stage
+(`signoff extract signoff/lna.toml lna`) and runs layout/wiring.py, which prints each summing node's capacitance to
+every neighbour beside its mirror and fails if a mirrored pair, or the total to the nets that do not follow the
+common mode, differs by more than 3 fF. It counts every net as not following except the summing nodes, inp, inn,
+outp, outn, fbp, fbn, cms, vref, xota_tail and the dummy plates, so the pseudo-resistor nodes count as fixed. On
+this layout it reads (extracted layout, fF):
+
+=========================================== ======= ======= ==========
+Capacitance of the summing node to          sump    sumn    Difference
+=========================================== ======= ======= ==========
+every net                                   465.7   466.8
+nets that do not follow the common mode     155.7   156.1   −0.4
+vss                                         87.2    87.5    −0.3
+vdda                                        64.2    63.9    0.3
+its own input (inp, inn)                    86.7    88.3    −1.6
+the other input                             12.4    12.6    −0.1
+its own feedback port (fbp, fbn)            7.9     9.7     −1.8
+the other feedback port                     3.9     3.7     0.2
+its own device's drain (foldn, foldp)       0.24    0.41    −0.17
+xota_tail                                   0.68    0.74    −0.06
+the dummy plates                            42.7    40.4
+the other summing node                      153.6   153.6
+=========================================== ======= ======= ==========
+
+No other mirrored pair differs by more than 0.4 fF. The two largest differences come from the centre column, where
+each Cf unit of the n side lies next to a Cin unit of its own side and those of the p side lie next to each other.
+Evening them out would part the two sides' Cf centroids, so they stay. Before the mirroring, sump had 99.9 fF to vss
+and 35.8 fF to vdda and sumn 174.7 fF to vss, 44.8 fF more to fixed nets in all. The pair's side-by-side tracks
+raise the coupling between the summing nodes from 68 to 154 fF, which adds less than 1 % to the 20.8 pF of Cin and
+Cf on each side.
 
 The layout fault ``lna_cin_via`` in signoff/lna.toml leaves out the TopVia2 of one Cin unit on the sump side, so
 that unit's top plate floats. lvs refuses it (5 cap_cmim groups in the layout against 4 in the schematic, one
