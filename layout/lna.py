@@ -293,7 +293,7 @@ def capacitor_array(x0, y0, stubs):
             # bottoms: the left half on its own Metal4 line, the right half's line passing under the left half, both
             # out to the inp and inn spines
             end = unit_origin(columns - 2, 0, x0, y0)[0] + UNIT
-            reach = {"p": INPUTS["p"] + 0.3, "n": INPUTS["n"] + 0.3}
+            reach = {side: distance + 0.3 for side, distance in INPUTS.items()}
             rect(top, "Metal4", x0 - reach[left], rc - 4.3, cx + 0.3, rc - 3.7)
             rect(top, "Metal4", x0 - reach[right], rc - 5.5, end, rc - 4.9)
             rect(top, "Metal4", cx + PITCH - 0.3, rc - 5.5, end, rc - 3.7)

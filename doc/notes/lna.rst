@@ -162,7 +162,7 @@ TopMetal2 wider than 5 µm                                           none
 The whole `signoff run signoff/lna.toml` on this layout finds no DRC violation, matches 186 devices and the 14
 ports, and extracts 3533 fF of wiring capacitance. In that extracted netlist each summing node carries about 466 fF
 of wiring, cmo and cmi are coupled by 0.9 fF, and outp and outn carry 145.6 and 144.8 fF, of which 78.9 and 78.2 fF
-go to nets other than the outputs, the feedback ports, the summing nodes and the inputs. The same run reads a
+go to nets that do not follow the common mode, as layout/wiring.py counts them below. The same run reads a
 common-mode phase margin (pm_lna_cm) of 86.4°, 88.8° and 90.4° at ff_hot, tt and ss_cold against 55°, with the
 40 fF output estimates taken out of lna_loop, since the drawn outputs carry their own wiring. The lna_loop bench's
 operating point converges there only through ngspice's transient fallback.
