@@ -215,7 +215,7 @@ the fourth.
      - Switching gain while awake steps aout to a rail through the gain stage's switched half.
      - serious
      - The switched half moves between bpf_out and vcm, which sit at the same dc level, so a switch moves no charge onto Cf (doc/notes/miller.rst).
-     - benches/blocks/gain_switch.toml outside CI: gain_switch at tt and ss_cold, and detect_switch, the detection record switched to 40 dB on its first R peak, at tt.
+     - benches/blocks/gain_switch.toml outside CI: gain_switch at tt and ss_cold, and detect_switch, the detection record switched to 40 dB on its first R peak, at tt, with detect_code2, the same record with the threshold code moved to 2 as well (doc/notes/miller.rst).
    * - U5
      - The startup bench passes with the start-up branch cut, because vdda ramps with bias_en.
      - moderate

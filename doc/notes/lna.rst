@@ -344,7 +344,7 @@ largest distance of aout from vcm from 4 ms to 4 s reads 304, 317, 384, 392, 471
 outputs are 0.11 to 0.32 V apart at 4 s, and aout is already 14 to 68 mV from vcm at 50 ms. This is ΔI of the
 previous section ramping the outputs at ΔI/Cf until the pseudo-resistors carry it, and it stays open as
 ``lna-mismatch``. These figures are from the build of 6a6ff78. On the build of 388bb29 (wider replica follower,
-gain stage's switched half on vcm) the same commands read 6.46 mV nominal and 304 to 503 mV over the six samples,
+gain stage's switched half on vcm) the same commands read 6.48 mV nominal and 304 to 503 mV over the six samples,
 with the low-noise outputs up to 0.32 V apart at 4 s.
 
 The transient figures at femtoampere nodes carry a solver error as well. lna_tran at ss_cold has the summing

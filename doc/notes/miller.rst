@@ -72,3 +72,11 @@ ss_cold  3.68 mV           3.20 mV           3.68 mV
 The limit is 20 mV. Each excursion is below the wake row's 6.45 mV at tt in the CI run of 6a6ff78, and the first
 4 ms after each switch read within 0.02 mV of the whole window.
 
+The detection record of the detect row was run with ``gain`` switched to 40 dB on its first R peak (0.147 s),
+at tt (`signoff sim benches/blocks/gain_switch.toml detect_switch --corner tt`, schematic, commit cc0f192). It
+counts 1 error: the first R-wave is found with a latency of 6.25 ms, and the second, now at 40 dB, is missed. The
+same record with the threshold code also moved from 3 to 2 at that instant (detect_code2, commit 5e24a89) counts
+0 errors. Its aout peaks read 90.3 mV above vcm before the switch and 47.3 mV after it, 5.6 dB apart, while code 3
+sits 56 mV above vcm, so the miss comes from the threshold left at its 46 dB setting and not from the switch. In
+both runs no run of high decisions starts at the switch itself.
+

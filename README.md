@@ -124,9 +124,12 @@ Against the CI run of 4c5629e (1244 s wall, 6,841 s CPU) the small-signal benche
 
 | What | Command | Figure | Source |
 |---|---|---|---|
-| low-noise stage at its dc point | `signoff sim benches/blocks/lna.toml lna_op --corner tt,ss_cold,ff_hot` and `signoff sim benches/blocks/crossings.toml lna_op --corner ss_cold_bcs,ff_hot_1v08,ff_hot_wcs` | tail 526, 265, 861, 265, 622 and 861 mV from vdda; least saturation margin 49, 53, 25, 53, 26 and 25 mV | schematic |
+| low-noise stage at its dc point | `signoff sim benches/blocks/lna.toml lna_op --corner tt,ss_cold,ff_hot` and `signoff sim benches/blocks/crossings.toml lna_op --corner ss_cold_bcs,ff_hot_1v08,ff_hot_wcs` | tail 527, 266, 862, 266, 622 and 862 mV from vdda; least saturation margin 49, 53, 24, 53, 24 and 24 mV (commit 1f05ae1) | schematic |
 | cmrr at every corner | `signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` | least 67.15, 62.91 and 62.27 dB, all 90 samples met (commit 1f05ae1) | schematic |
-| low-noise stage over mismatch | `signoff sim benches/blocks/lna_mismatch.toml lna_op --corner ff_hot --samples 30` | lower corner 0.087 to 0.383 Hz, 21 of 30 above 0.1 Hz; ΔI sigma 29 fA (lna-mismatch) | schematic |
-| wake-up followed to 4 s at ff_hot | `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, then with `--samples 6` | nominal 6.46 mV from 4 ms to 4 s; six samples 304 to 503 mV against 20 mV (lna-mismatch) | schematic |
+| low-noise stage over mismatch | `signoff sim benches/blocks/lna_mismatch.toml lna_op --corner ff_hot --samples 30` | lower corner 0.087 to 0.386 Hz, 19 of 30 above 0.1 Hz; ΔI sigma 35 fA (lna-mismatch, commit 1f05ae1) | schematic |
+| wake-up followed to 4 s at ff_hot | `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, then with `--samples 6` | nominal 6.48 mV from 4 ms to 4 s; six samples 304 to 503 mV against 20 mV (lna-mismatch, commit 388bb29) | schematic |
+| gain switched while awake | `signoff sim benches/blocks/gain_switch.toml gain_switch --corner tt,ss_cold` | aout within 4.59 mV (tt) and 3.68 mV (ss_cold) of vcm from 4 to 50 ms after each switch, against 20 mV (commit cc0f192); the earlier tie of the switched half to vss read 563.6 mV at tt | schematic |
+| detection with the gain switched on the first R peak | `signoff sim benches/blocks/gain_switch.toml detect_switch detect_code2 --corner tt` | 1 error with threshold code 3 kept (the second R-wave, 47.3 mV at 40 dB, under the code's 56 mV); 0 errors with the code moved to 2 at the switch | schematic |
+| low-noise layout, summing-node wiring | `make wiring` | capacitance to nets that do not follow the common mode 155.73 and 156.11 fF on sump and sumn, mirrored pairs within 1.76 fF | extracted layout |
 
 These were run on the circuit of commit 6a6ff78, except the low-noise block benches, which do not hold the bandpass stage that changed in it.
