@@ -44,7 +44,7 @@ def test_split_device_is_joined_under_its_schematic_name(tmp_path):
     _, lines, _, _ = extracted.rename(SPICE, drawn_netlist(tmp_path))
     found = instances(lines)
     pair = found["xota.xm1"]
-    assert pair[1:6] == ["xota.foldn", "sump", "xota.tail", "cms", "sg13_lv_pmos"]
+    assert pair[1:6] == ["xota_foldn", "sump", "xota_tail", "cms", "sg13_lv_pmos"]
     assert "w=6u" in pair and "ng=2" in pair and "pre_layout=0" in pair
     # the second half was drawn with drain and source swapped, so its junction areas change sides
     assert "as=0.5p" in pair and "ad=0.5p" in pair
@@ -54,7 +54,7 @@ def test_nets_and_caps_keep_schematic_names(tmp_path):
     _, lines, _, _ = extracted.rename(SPICE, drawn_netlist(tmp_path))
     found = instances(lines)
     assert found["xcp50"][1:3] == ["sump", "inp"]
-    assert found["xrp1.xp1"][3] == "xrp1.mid"
+    assert found["xrp1.xp1"][3] == "xrp1_mid"
     assert "Cw0 sump vss 1.5e-15" in lines
     assert any(name.startswith("xdummy") for name in found)
 

@@ -4,6 +4,10 @@ Magic numbers the devices it extracts (X0, X1, ...) and draws a device of severa
 devices. The benches probe the stage by its schematic names, so each drawn device is assigned to the schematic
 device whose nets it shares, and the pieces of one schematic device are joined into one instance, as lvs merges
 parallel devices (widths, fingers and junction areas added). Wiring capacitors are kept as extracted.
+
+Devices take the schematic's dotted paths (xota.xm1), which signoff leaves alone in a deck's device probes. Nets
+keep the x_n form of signoff's extraction (xota_tail), because signoff rewrites a deck's node probes into a drawn
+cell that way.
 """
 
 import argparse
@@ -138,13 +142,17 @@ def resolve(schematic, drawn, nets):
                 named.add(theirs)
 
 
+def flat(net):
+    return net.replace(".", "_")
+
+
 def join(schematic_device, pieces):
     """One instance line for a schematic device from its drawn pieces."""
     model = schematic_device["model"]
     name = schematic_device["name"]
     if model not in MOS:
         values = " ".join(f"{key}={value}" for key, value in pieces[0]["values"].items())
-        return f"{name} {' '.join(schematic_device['nets'])} {model} {values}"
+        return f"{name} {' '.join(flat(net) for net in schematic_device['nets'])} {model} {values}"
     drain, gate, source, bulk = schematic_device["nets"]
     totals = collections.Counter()
     for piece in pieces:
@@ -164,7 +172,7 @@ def join(schematic_device, pieces):
     if any({name: value for name, value in piece["values"].items() if name not in summed} != extra for piece in pieces):
         raise ValueError(f"{schematic_device['name']}: its pieces differ in their model parameters")
     tail = "".join(f" {name}={value}" for name, value in extra.items())
-    return (f"{name} {drain} {gate} {source} {bulk} {model} w={totals['w'] * 1e6:.6g}u l={length} ng={totals['ng']}"
+    return (f"{name} {flat(drain)} {flat(gate)} {flat(source)} {flat(bulk)} {model} w={totals['w'] * 1e6:.6g}u l={length} ng={totals['ng']}"
             f" as={totals['as'] * 1e12:.6g}p ad={totals['ad'] * 1e12:.6g}p"
             f" ps={totals['ps'] * 1e6:.6g}u pd={totals['pd'] * 1e6:.6g}u{tail}")
 
@@ -223,11 +231,11 @@ def rename(schematic_folder, extracted_path):
 
     for index, device in enumerate(dummies, 1):
         values = " ".join(f"{name}={value}" for name, value in device["values"].items())
-        net = nets.get(device["nets"][0], device["nets"][0])
+        net = flat(nets.get(device["nets"][0], device["nets"][0]))
         lines.append(f"xdummy{index} {' '.join([net] * len(device['nets']))} {device['model']} {values}")
 
     for words in others:
-        mapped = [words[0]] + [nets.get(word, word) for word in words[1:3]] + words[3:]
+        mapped = [words[0]] + [flat(nets.get(word, word)) for word in words[1:3]] + words[3:]
         lines.append(" ".join(mapped))
     return ports, lines, len(drawn), len(schematic)
 
