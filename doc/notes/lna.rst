@@ -205,6 +205,54 @@ The layout fault ``lna_cin_via`` in signoff/lna.toml leaves out the TopVia2 of o
 that unit's top plate floats. lvs refuses it (5 cap_cmim groups in the layout against 4 in the schematic, one
 unmatched net), while drc still passes.
 
+Drawn stage in the chain
+------------------------
+
+Every chain configuration (signoff/sukfe.toml, and crossings, gain_switch, sleep and wake_long under
+benches/blocks) lists lna as a drawn cell in place of lna_ota and lna_cmfb, so each chain bench simulates the
+extracted stage, and the 40 fF estimates on its outputs are gone. Magic numbers the devices it extracts and draws
+split devices as several, while the benches probe the stage by its schematic names (the input pair in the noise
+bench, the Cin units' inner nodes in the wake-up state). `make extracted` therefore runs
+`signoff extract signoff/lna.toml lna` and python/sukfe/extracted.py, which assigns each drawn device to the
+schematic device whose nets it shares and joins the pieces of one schematic device into one instance, as lvs merges
+them (widths, fingers and junction areas added, the extraction's pre_layout=0 kept). The result,
+build/extracted/lna_named.spice, is the configurations' ``extracted`` netlist, and signoff checks it against the
+schematic as it checks its own extraction. Devices keep the schematic's dotted paths (xota.xm1), and nets the x_n
+form of signoff's extraction (xota_tail), because signoff rewrites a deck's node probes into a drawn cell that way
+and leaves device probes alone. Joining the halves keeps the simulated mismatch of each device at the spread of its
+whole area.
+
+With the drawn stage the chain reads at tt (`signoff sim signoff/sukfe.toml ac noise loops --corner tt`, extracted
+layout of the low-noise stage, commit e4a1455) a gain of 45.73 dB, corners of 0.0075 and 318.7 Hz, 54.6 uVrms of
+input noise and a common-mode margin (pm_lna_cm) of 87.5°. The schematic read 45.75 dB, 0.0117 and 320.1 Hz,
+53.5 uVrms and 90.9° (commit 1f05ae1). cmrr with 30 samples at each corner (`signoff sim signoff/sukfe.toml cmrr --corner
+tt,ss_cold,ff_hot --samples 30`, commit 87872fc, which differs from e4a1455 only in probe names) reads at least
+66.92, 62.85 and 62.11 dB, all 90 samples met. Before the summing nodes' wiring was mirrored, the same command at
+tt read 58.15 to 64.80 dB, 12 of 30 samples under 60 dB, with a common-mode gain of −19.2 to −12.5 dB at aout
+(commit 9315c49 on the first layout), which is the 40 fF of difference above at work.
+
+The 30 mismatch samples of the stage's own bench were run on the drawn stage as well
+(`signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30`, extracted layout). Its
+plain op found the stage's upper dc solution in every sample, with the summing nodes at 0.661 V, the outputs 65 to
+105 mV above them, and 2.1 to 2.3 pA through each pseudo-resistor, where the schematic's samples sat near 0.33 V
+with one sample on that solution. The lower corner moves with the solution and not with the layout:
+
+=============================================== ==================== ====================
+Figure, 30 samples at ff_hot                    schematic            drawn
+=============================================== ==================== ====================
+summing nodes at dc (V)                         0.31 to 0.79         0.661 to 0.662
+lower corner at dc (Hz)                         0.087 to 0.386       0.196 to 6.03
+samples with the lower corner above 0.1 Hz      19                   30
+ΔI, difference of the two sides at dc (fA)      σ 35, −100 to +113   σ 26, −50 to +57
+least saturation margin at dc (mV)              −75 to 40            13 to 33
+=============================================== ==================== ====================
+
+The same happens at tt, where the drawn stage's samples all sit at 0.602 V and the schematic's spread from 0.439 to
+0.603 V, and it stays when the drawn devices are given the schematic's fingers and junction areas, so it comes from
+the order in which Newton meets the nodes and not from the devices. The two solutions are the ones of
+``lna-dc-chain``, and the chain's benches, whose transient op starts from the released state, sit on the lower one
+(summing nodes at 0.316 to 0.354 V at ff_hot in the cmrr samples above).
+
 Operating point and release
 ---------------------------
 
