@@ -16,7 +16,7 @@ set num_threads=1
 * and with them on, an analysis after the first one takes every node at zero without a message,
 * so each deck runs one analysis
 optran 0 0 0 1u 12m 0
-save aout vcm vdda xdut.xlna.sump xdut.xlna.sumn xdut.xlna.xota_tail
+save aout vcm vdda xdut.xlna.sump xdut.xlna.sumn xdut.xlna.xota.tail
 ac dec 20 1e-6 10k
 meas ac gain_10hz_db find vdb(aout) at=10
 meas ac phase_10hz_rad find vp(aout) at=10
@@ -30,7 +30,7 @@ print phase_10hz_deg
 setplot op1
 let aout_op_offset_mv = (v(aout) - v(vcm))*1000
 let lna_sum_op_v = (v(xdut.xlna.sump) + v(xdut.xlna.sumn))/2
-let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota_tail)
+let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota.tail)
 print aout_op_offset_mv lna_sum_op_v lna_tail_headroom_op_v
 .endc
 .end

@@ -24,7 +24,7 @@ set num_threads=1
 * transient op as in ac.sp, linearised 5.5 ms after the low-noise release, since the common-mode gain needs no
 * settled pseudo-resistor levels of the later stages
 optran 0 0 0 1u 7m 0
-save aout vcm ecgp ecgn vdda xdut.xlna.sump xdut.xlna.sumn xdut.xlna.xota_tail
+save aout vcm ecgp ecgn vdda xdut.xlna.sump xdut.xlna.sumn xdut.xlna.xota.tail
 ac lin 3 48 50
 let differential_in = v(ecgp) - v(ecgn)
 let differential_49hz_db = db(mag(v(aout)[1]) / mag(differential_in[1]))
@@ -37,7 +37,7 @@ print differential_49hz_db common_50hz_db leak_50hz_db cmrr_50hz_db
 setplot op1
 let aout_op_offset_mv = (v(aout) - v(vcm))*1000
 let lna_sum_op_v = (v(xdut.xlna.sump) + v(xdut.xlna.sumn))/2
-let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota_tail)
+let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota.tail)
 print aout_op_offset_mv lna_sum_op_v lna_tail_headroom_op_v
 .endc
 .end

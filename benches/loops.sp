@@ -25,6 +25,8 @@ rinn vcm inn 10k
 
 * stage under test, opened at its feedback and common-mode ports
 xlna vdda vss inp inn outp outn fbp fbn cmo cmi vss ib_ota ib_cm ib_prl lna
+cw_lna_outp outp vss 40f
+cw_lna_outn outn vss 40f
 
 * next stages
 xbpf vdda vss outp outn bpf_out vcm fs vss ib_bpf ib_prb bpf
@@ -44,6 +46,8 @@ rinn vcm inn 10k
 
 * driving stage
 xlna vdda vss inp inn lna_outp lna_outn lna_outn lna_outp lna_cm lna_cm vss ib_ota ib_cm ib_prl lna
+cw_lna_outp lna_outp vss 40f
+cw_lna_outn lna_outn vss 40f
 
 * stage under test, wired by hand around the break; keep it in step with spice/bpf.spice
 xota vdda vss pos neg drive vss ib_bpf bpf_ota
@@ -78,6 +82,8 @@ rinn vcm inn 10k
 
 * driving stages
 xlna vdda vss inp inn lna_outp lna_outn lna_outn lna_outp lna_cm lna_cm vss ib_ota ib_cm ib_prl lna
+cw_lna_outp lna_outp vss 40f
+cw_lna_outn lna_outn vss 40f
 xbpf vdda vss lna_outp lna_outn bpf_out vcm fs vss ib_bpf ib_prb bpf
 cw_bpf_out bpf_out vss 10f
 

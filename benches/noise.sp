@@ -97,7 +97,7 @@ print input_uvrms output_uvrms pair_gate_uvrms pair_flicker_uvrms pair_channel_u
 * operating point that the analysis linearised about
 setplot op1
 let lna_sum_op_v = (v(xdut.xlna.sump) + v(xdut.xlna.sumn))/2
-let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota_tail)
+let lna_tail_headroom_op_v = v(vdda) - v(xdut.xlna.xota.tail)
 print lna_sum_op_v lna_tail_headroom_op_v
 .endc
 .end

@@ -61,6 +61,8 @@ cw_ib_pga ib_pga vss 30f
 cw_ib_prl ib_prl vss 20f
 cw_ib_prb ib_prb vss 30f
 cw_ib_prp ib_prp vss 30f
+cw_lna_outp lna_outp vss 40f
+cw_lna_outn lna_outn vss 40f
 cw_bpf_out bpf_out vss 10f
 cw_aout aout vss 20f
 cw_tap tap vss 10f

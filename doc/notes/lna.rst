@@ -208,28 +208,50 @@ unmatched net), while drc still passes.
 Drawn stage in the chain
 ------------------------
 
-Every chain configuration (signoff/sukfe.toml, and crossings, gain_switch, sleep and wake_long under
-benches/blocks) lists lna as a drawn cell in place of lna_ota and lna_cmfb, so each chain bench simulates the
-extracted stage, and the 40 fF estimates on its outputs are gone. Magic numbers the devices it extracts and draws
-split devices as several, while the benches probe the stage by its schematic names (the input pair in the noise
-bench, the Cin units' inner nodes in the wake-up state). `make extracted` therefore runs
-`signoff extract signoff/lna.toml lna` and python/sukfe/extracted.py, which assigns each drawn device to the
-schematic device whose nets it shares and joins the pieces of one schematic device into one instance, as lvs merges
-them (widths, fingers and junction areas added, the extraction's pre_layout=0 kept). The result,
-build/extracted/lna_named.spice, is the configurations' ``extracted`` netlist, and signoff checks it against the
-schematic as it checks its own extraction. Devices keep the schematic's dotted paths (xota.xm1), and nets the x_n
-form of signoff's extraction (xota_tail), because signoff rewrites a deck's node probes into a drawn cell that way
-and leaves device probes alone. Joining the halves keeps the simulated mismatch of each device at the spread of its
-whole area.
+Magic numbers the devices it extracts and draws split devices as several, while the benches probe the stage by its
+schematic names (the input pair in the noise bench, the Cin units' inner nodes in the wake-up state, every device
+in lna_op). `make extracted` therefore runs `signoff extract signoff/lna.toml lna` and python/sukfe/extracted.py,
+which assigns each drawn device to the schematic device whose nets it shares and joins the pieces of one schematic
+device into one instance, as lvs merges them (widths, fingers and junction areas added, the extraction's
+pre_layout=0 kept). The result, build/extracted/lna_named.spice, is the ``extracted`` netlist of a configuration
+that lists lna as a drawn cell, and signoff checks it against the schematic as it checks its own extraction. Devices
+keep the schematic's dotted paths (xota.xm1), and nets the x_n form of signoff's extraction (xota_tail), because
+signoff rewrites a deck's node probes into a drawn cell that way and leaves device probes alone. Joining the halves
+keeps the simulated mismatch of each device at the spread of its whole area.
 
-With the drawn stage the chain reads at tt (`signoff sim signoff/sukfe.toml ac noise loops --corner tt`, extracted
-layout of the low-noise stage, commit e4a1455) a gain of 45.73 dB, corners of 0.0075 and 318.7 Hz, 54.6 uVrms of
-input noise and a common-mode margin (pm_lna_cm) of 87.5°. The schematic read 45.75 dB, 0.0117 and 320.1 Hz,
-53.5 uVrms and 90.9° (commit 1f05ae1). cmrr with 30 samples at each corner (`signoff sim signoff/sukfe.toml cmrr --corner
-tt,ss_cold,ff_hot --samples 30`, commit 87872fc, which differs from e4a1455 only in probe names) reads at least
-66.92, 62.85 and 62.11 dB, all 90 samples met. Before the summing nodes' wiring was mirrored, the same command at
-tt read 58.15 to 64.80 dB, 12 of 30 samples under 60 dB, with a common-mode gain of −19.2 to −12.5 dB at aout
-(commit 9315c49 on the first layout), which is the 40 fF of difference above at work.
+The chain configurations still simulate the schematic of the stage, because the chain lost two rows with the drawn
+stage. With every chain configuration listing lna as a drawn cell and the 40 fF output estimates removed, the whole
+CI (`bash .ci/run` on a fresh clone of commit 1748e00, exit 2 after 23 min 11 s) read, with the low-noise stage
+extracted:
+
+========================= ================================ ======================================
+Row                       drawn stage                      schematic, CI run of 6a6ff78
+========================= ================================ ======================================
+gain                      45.47 dB (ff_hot)                45.54 dB
+band_low                  0.088 Hz                         0.117 Hz
+band_high                 187.5 Hz                         188 Hz
+noise                     58.0 uVrms (ff_hot)              57.7 uVrms
+cmrr, 30 samples at tt    66.92 dB                         66.96 dB
+wake                      7.06 mV                          6.45 mV
+pm_lna_cm                 85.6°                            88.9°
+detect_typical            1 error at tt                    0
+detect                    2 errors at ss_cold              0
+========================= ================================ ======================================
+
+Every other row was met as before. The detection errors come from a drift of aout over the record. Taken as the median
+of aout in 40 ms windows, aout falls from 2 mV below vcm at 20 ms to 120 mV below it at 0.5 s at tt, so the second
+R-wave stays under the threshold, and rises to 93 mV above vcm by 0.5 s at ss_cold, so qrs stays high from 0.33 s.
+A copy of the wake deck with the ECG record and no strobes after 50 ms, run to 0.6 s at tt with the drawn stage and
+with its schematic, shows where it starts: the low-noise outputs of the drawn stage move apart at about 13 mV/s
+against the schematic's, which is a differential current of about 10 fA at the summing nodes. The drift stays when
+the drawn devices are given the schematic's fingers, junction areas and pre_layout, and when the floating dummy
+plates are tied to vss in the netlist, so it comes from the wiring capacitances in another way, which is not
+found. It stands in signoff/pending (``lna-layout``), and the chain configurations keep the schematic until it is
+mended. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
+with 30 samples at tt, ss_cold and ff_hot (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot
+--samples 30` with the drawn stage listed, commit 87872fc). Before the mirroring the same command at tt read 58.15
+to 64.80 dB, 12 of 30 samples under 60 dB (commit 9315c49 on the first layout), which is the 40 fF of difference
+above at work.
 
 The 30 mismatch samples of the stage's own bench were run on the drawn stage as well
 (`signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30`, extracted layout). Its

@@ -2,7 +2,7 @@
 
 sukfe is an ECG front-end macro for a wearable patch chip on IHP SG13G2. It takes one electrode pair, amplifies it by 46 dB (40 dB with `gain` low) over 0.5 to 150 Hz, compares the result with a pin-set threshold at every 512 Hz strobe and reports the decision on `qrs`. It runs from 1.08 to 1.32 V at 0 to 70 °C on sg13_lv devices, and is settled 4 ms after `en` rises. Everything except a few always-on gates and two synchroniser flip-flops sits behind a supply header.
 
-Every analog block is a hand-written SPICE subcircuit under spice/, the sequencer is SystemVerilog (rtl/seq.sv), and the whole chain runs in ngspice with the sequencer in Icarus through d_cosim. Nothing is drawn yet, so every figure below comes from schematics with estimated wire loads.
+Every analog block is a hand-written SPICE subcircuit under spice/, the sequencer is SystemVerilog (rtl/seq.sv), and the whole chain runs in ngspice with the sequencer in Icarus through d_cosim. The low-noise stage is drawn by a KLayout script (layout/lna.py) and signed off with its extracted netlist in signoff/lna.toml. The chain benches still simulate schematics with estimated wire loads, because the chain with the drawn stage lost two detection rows (doc/notes/lna.rst).
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 | aon | spice/aon.spice, spice/por.spice | two kit flip-flops synchronising `en`, clocked only while `en` is high and cleared while `en` is low or while the power-on reset holds, clamps on `qrs` and `ready` |
 | iref | spice/iref.spice | beta multiplier with rppd, start-up kick, mirrors to every block |
 | pseudores, prbias | spice/pseudores.spice, spice/prbias.spice | series PMOS pseudo-resistor and its gate bias with fast-settle |
-| lna | spice/lna.spice, lna_ota.spice, lna_cmfb.spice | capacitive-feedback stage, 20 pF inputs, folded cascode with a 6/0.5 µm pair whose wells sit on the summing nodes' common mode, output common mode that follows the summing nodes after release |
+| lna | spice/lna.spice, lna_ota.spice, lna_cmfb.spice, layout/lna.py | capacitive-feedback stage, 20 pF inputs, folded cascode with a 6/0.5 µm pair whose wells sit on the summing nodes' common mode, output common mode that follows the summing nodes after release; drawn with a common-centroid capacitor array and mirrored summing-node wiring |
 | bpf | spice/bpf.spice, bpf_ota.spice | two-stage Miller bandpass stage referred to vcm |
 | pga | spice/pga.spice, pga_ota.spice | two-stage Miller gain stage, 46 or 40 dB |
 | dac | spice/dac.spice (from spice/dac_gen.py) | 64-segment rhigh ladder, 16:1 selector, 2 pF hold cap |
@@ -34,6 +34,10 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 | top | spice/sukfe.spice | the macro and its chain |
 
 Design notes and the failures met on the way are in doc/notes/ and doc/failures/, and the review findings with their tests in doc/design_review.rst.
+
+The drawn low-noise stage (574.8 by 261.4 µm, `make layout-png`), with its capacitor array above and its transistors on both sides of one routing channel below:
+
+![low-noise stage layout](doc/lna_layout.png)
 
 ## Results
 
@@ -94,6 +98,9 @@ make check      # builds everything, runs the Python tests, then signoff run on 
 make logic      # the sequencer's Icarus benches alone
 make crossings  # shortest bench of each block at the crossing corners, by hand; figures in doc/crossings.rst
 make trace      # ngspice preload that reports far-off Newton iterates and the first nan (doc/failures/simulator-nan.rst)
+make layout     # draws the low-noise stage into build/gds/lna.gds; make layout-png renders doc/lna_layout.png
+make extracted  # extracts it and names the netlist after the schematic for the chain benches (python/sukfe/extracted.py)
+make wiring     # summing-node capacitances of the extracted stage and their mirror match (layout/wiring.py)
 ```
 
 `make check` ends with the verdict of the last `signoff run`, and stops at the first configuration whose verdict is SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met with its figure and reason, and every part not yet built.
