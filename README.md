@@ -41,27 +41,27 @@ The drawn low-noise stage (574.8 by 261.4 µm, `make layout-png`), with its capa
 
 ## Results
 
-Every analog figure below is from the schematic with estimated wire loads, never from a layout, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 6a6ff78, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
+Every analog figure of signoff/sukfe.toml below is from the schematic with estimated wire loads, the lna rows of signoff/lna.toml are from the extracted layout of the low-noise stage, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 7f26ca9, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corner | Source | Met |
 |---|---|---|---|---|---|
 | detect_typical | at most 0 errors | 0 | tt | schematic | met |
 | detect | at most 0 errors | 0 at all three corners | all | schematic | met |
 | detect_latency | at most 20 ms | 8.20 ms (6.25 at ff_hot, 7.66 at tt) | ss_cold | schematic | met |
-| wake | at most 20 mV | 6.45 mV (4.49 at tt, 3.22 at ss_cold) | ff_hot | schematic | met |
-| gain | 45 to 47 dB | 45.54 dB (45.80 greatest) | ff_hot | schematic | met |
-| band_low | at most 0.5 Hz | 0.117 Hz (0.012 at tt, 0.003 at ss_cold) | ff_hot | schematic | met |
+| wake | at most 20 mV | 6.47 mV (4.49 at tt, 3.21 at ss_cold) | ff_hot | schematic | met |
+| gain | 45 to 47 dB | 45.52 dB (45.80 greatest) | ff_hot | schematic | met |
+| band_low | at most 0.5 Hz | 0.121 Hz (0.012 at tt, 0.003 at ss_cold) | ff_hot | schematic | met |
 | band_high | at least 150 Hz | 188 Hz (636 greatest) | ss_cold | schematic | met |
-| noise | at most 5 uVrms | 57.7 uVrms (53.5 at tt, 52.6 at ss_cold); out of reach after three recorded attempts | ff_hot | schematic | no |
-| cmrr | at least 60 dB, every sample | 66.96 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` on commit 1f05ae1's circuit), tt reads at least 67.15 dB, ss_cold 62.91 dB and ff_hot 62.27 dB, every sample met | tt, 30 samples | schematic | met at tt |
+| noise | at most 5 uVrms | 57.8 uVrms (53.5 at tt, 52.7 at ss_cold); out of reach after three recorded attempts | ff_hot | schematic | no |
+| cmrr | at least 60 dB, every sample | 67.15 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` on commit 1f05ae1's circuit), tt reads at least 67.15 dB, ss_cold 62.91 dB and ff_hot 62.27 dB, every sample met | tt, 30 samples | schematic | met at tt |
 | supply_active | at most 4.2 uA | 1.18 uA, with clk32k running through 33 periods of the window | tt | schematic | met |
-| supply_sleep | at most 50 nA | 43.27 nA. Outside CI, the sleep bench (`signoff sim benches/blocks/sleep.toml sleep --corner ff_hot`) puts 40.89 nA of it in aon, over aon's 15 nA share (aon-sleep-share), and the power-on reset's own bench reads 1.46 nA | ff_hot | schematic | met |
+| supply_sleep | at most 50 nA | 43.58 nA. Outside CI, the sleep bench (`signoff sim benches/blocks/sleep.toml sleep --corner ff_hot`) puts 40.89 nA of it in aon, over aon's 15 nA share (aon-sleep-share), and the power-on reset's own bench reads 1.46 nA | ff_hot | schematic | met |
 | pm_lna | at least 55 deg | 97.7 deg | ss_cold | schematic | met |
-| pm_lna_cm | at least 55 deg | 88.9 deg | ff_hot | schematic | met |
+| pm_lna_cm | at least 55 deg | 89.0 deg | ff_hot | schematic | met |
 | pm_bpf | at least 55 deg | 94.4 deg | ss_cold | schematic | met |
 | pm_pga | at least 55 deg | 89.1 deg | ff_hot | schematic | met |
-| startup | at most 0 failed starts | 0 | all three | schematic | met |
-| lna: pm_lna_cm | at least 55 deg, extracted | 90.1 deg on the schematic; the stage is not drawn yet | ff_hot | schematic | no |
+| startup | at most 0 failed starts | 0, from eleven held states, six of them with vdda already up | all three | schematic | met |
+| lna: pm_lna_cm | at least 55 deg, extracted | 86.4 deg (88.8 at tt, 90.4 at ss_cold); drc, lvs and pex pass and the planted layout fault is caught | ff_hot | extracted layout | met |
 | model_gain | at most 0.5 dB | not measured: no model yet |  |  | not measured |
 | qrs_sensitivity (stretch) | at least 99 % | not measured: no model yet |  |  | not measured |
 | thd (stretch) | at most 1 % | not measured: no model yet |  |  | not measured |
@@ -71,7 +71,7 @@ Every analog figure below is from the schematic with estimated wire loads, never
 | flow_slack_slow | at least 0 ns | 0.257 ns, the removal check of `rst_n` | slow Liberty, 5% derate | seq's routed layout with its extracted SPEF | met |
 | flow_slack_fast | at least 0 ns | 0.198 ns, the removal check of `rst_n` | fast Liberty, 5% derate | seq's routed layout with its extracted SPEF | met |
 
-The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 48.6 uVrms, its gate-current shot noise 18.8, the pseudo-resistors 4.1, the poly resistors under 0.01 and the rest 24.5 uVrms. The ac, noise and cmrr benches linearise 10.5 ms (cmrr 5.5 ms) after the low-noise release and print where: the summing nodes at 0.471, 0.584 and 0.340 V and the low-noise tail 517, 230 and 835 mV from vdda at tt, ss_cold and ff_hot. Where the chain settles after seconds at ss_cold is not known (lna-dc-chain). The low-noise stage's operating point, its behaviour over mismatch, the 4 s wake-up and the three noise attempts are in doc/notes/lna.rst.
+The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 48.6 uVrms, its gate-current shot noise 18.8, the pseudo-resistors 4.1, the poly resistors under 0.01 and the rest 24.6 uVrms. The ac, noise and cmrr benches linearise 10.5 ms (cmrr 5.5 ms) after the low-noise release and print where: the summing nodes at 0.471, 0.584 and 0.340 V and the low-noise tail 518, 230 and 836 mV from vdda at tt, ss_cold and ff_hot. Where the chain settles after seconds at ss_cold is not known (lna-dc-chain). The low-noise stage's operating point, its behaviour over mismatch, the 4 s wake-up and the three noise attempts are in doc/notes/lna.rst.
 
 The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml detect --corner tt`, schematic) was made with the first build and has not been drawn again:
 
@@ -107,25 +107,24 @@ make wiring     # summing-node capacitances of the extracted stage and their mir
 
 ## Run times
 
-The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 6a6ff78 with an empty HOME) took 1382 s wall (23 min 2 s) and 8,058 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that CI run, from the times of its deck and log files, with the other runs sharing the machine. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
+The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 7f26ca9 with an empty HOME) took 1408 s wall (23 min 28 s) and 8,045 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that run, from the times of its deck and log files, with the other runs sharing the machine, beside the same figure from the CI run of 6a6ff78. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
 
-| Bench | Runs at tt | Wall time at tt in the CI run | Budget at tt |
-|---|---|---|---|
-| detect | 1 | 1344 s (1297 s at ss_cold) | 500 s |
-| wake | 1 | 403 s (387 s at ss_cold) | 150 s |
-| ac | 1 | 39 s | 30 s |
-| noise | 1 | 33 s | 30 s |
-| cmrr | 30 mismatch samples | 678 s in all | 300 s |
-| supply | 1 | 457 s | 120 s |
-| loops | 1 | 180 s | 60 s |
-| startup | 1 | 3 s | 10 s |
-| por_10us, por_1ms, por_10ms | 1 each | 70 s, 14 s, 61 s | |
-| logic (Icarus, no corner) | 1 | about 1 s | |
-| flow (OpenROAD, no corner) | 1 | 52 s | |
-| faults (startup at three corners and logic, patched) | 4 | 4 s in all | |
-| lna_loop (signoff/lna.toml) | 1 | 20 s (17 s at ss_cold, 18 s at ff_hot) | |
+| Bench | Runs at tt | Wall time at tt, 7f26ca9 | Wall time at tt, 6a6ff78 | Budget at tt |
+|---|---|---|---|---|
+| detect | 1 | 1356 s (1260 s at ss_cold) | 1344 s | 500 s |
+| wake | 1 | 416 s (385 s at ss_cold) | 403 s | 150 s |
+| ac | 1 | 37 s | 39 s | 30 s |
+| noise | 1 | 33 s | 33 s | 30 s |
+| cmrr | 30 mismatch samples | 332 s in all | 678 s in all | 300 s |
+| supply | 1 | 501 s | 457 s | 120 s |
+| loops | 1 | 173 s | 180 s | 60 s |
+| startup | 1 | 5 s | 3 s | 10 s |
+| por_10us, por_1ms, por_10ms | 1 each | 67 s, 14 s, 62 s | 70 s, 14 s, 61 s | |
+| faults (startup at three corners for two iref faults, and logic, patched) | 7 | 10 s in all | 4 s in all | |
+| lna_loop (signoff/lna.toml, extracted layout) | 1 | 23 s (25 s at ss_cold, 21 s at ff_hot) | 20 s on the schematic | |
+| drc, lvs, pex of the low-noise layout (signoff/lna.toml) | 1 each | 7 s, 2 s, 2 s | not drawn | |
 
-Against the CI run of 4c5629e (1244 s wall, 6,841 s CPU) the small-signal benches release the low-noise stage after 1.5 ms instead of 0.4 ms and run their transient op 2 ms longer, and the loop bench takes 20 us steps in place of 50 us, because 50 us and 10 us ended its tt run in nan on this circuit. cmrr, loops, ac and noise grew with it, and the whole CI is over its 7,200 s of CPU while within its 30 minutes; that stands in signoff/pending as ci-budget.
+The startup bench now holds eleven states in two transients, and the cmrr samples shared the machine with fewer other runs than in the earlier run. The whole CI is still over its 7,200 s of CPU while within its 30 minutes, which stands in signoff/pending as ci-budget. The chain benches simulate the low-noise schematic, so the drawn stage adds only the lna configuration's runs; the CI run of 1748e00, with the drawn stage in every chain bench, took 1391 s wall and 8,079 s CPU (doc/notes/lna.rst).
 
 ## Runs outside CI
 
@@ -138,5 +137,8 @@ Against the CI run of 4c5629e (1244 s wall, 6,841 s CPU) the small-signal benche
 | gain switched while awake | `signoff sim benches/blocks/gain_switch.toml gain_switch --corner tt,ss_cold` | aout within 4.59 mV (tt) and 3.68 mV (ss_cold) of vcm from 4 to 50 ms after each switch, against 20 mV (commit cc0f192); the earlier tie of the switched half to vss read 563.6 mV at tt | schematic |
 | detection with the gain switched on the first R peak | `signoff sim benches/blocks/gain_switch.toml detect_switch detect_code2 --corner tt` | 1 error with threshold code 3 kept (the second R-wave, 47.3 mV at 40 dB, under the code's 56 mV); 0 errors with the code moved to 2 at the switch | schematic |
 | low-noise layout, summing-node wiring | `make wiring` | capacitance to nets that do not follow the common mode 155.73 and 156.11 fF on sump and sumn, mirrored pairs within 1.76 fF | extracted layout |
+| cmrr with the drawn low-noise stage | the cmrr command above with lna listed as a drawn cell in signoff/sukfe.toml (commit 87872fc) | least 66.92, 62.85 and 62.11 dB, all 90 samples met | low-noise stage extracted |
+| low-noise stage over mismatch, drawn | `signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30` | the plain op lands on the stage's upper dc solution in every sample (summing nodes at 0.661 V); lower corner 0.196 to 6.03 Hz, ΔI sigma 26 fA (lna-mismatch) | extracted layout |
+| start-up with the branch cut | `signoff run signoff/sukfe.toml --only faults`, and copies of the startup deck with a 25 nA crossing measure | the cut reference still starts, 28, 366 and 2.7 us after bias_en at tt, ss_cold and ff_hot against 488 us allowed, so the fault iref_startup_cut is not caught (startup-branch) | schematic |
 
-These were run on the circuit of commit 6a6ff78, except the low-noise block benches, which do not hold the bandpass stage that changed in it.
+Each row names the commit whose circuit it ran, where that differs from the CI run's.
