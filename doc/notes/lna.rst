@@ -245,9 +245,16 @@ A copy of the wake deck with the ECG record and no strobes after 50 ms, run to 0
 with its schematic, shows where it starts: the low-noise outputs of the drawn stage move apart at about 13 mV/s
 against the schematic's, which is a differential current of about 10 fA at the summing nodes. The drift stays when
 the drawn devices are given the schematic's fingers, junction areas and pre_layout, and when the floating dummy
-plates are tied to vss in the netlist, so it comes from the wiring capacitances in another way, which is not
-found. It stands in signoff/pending (``lna-layout``), and the chain configurations keep the schematic until it is
-mended. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
+plates are tied to vss in the netlist, so it comes from the wiring capacitances. Copies of the named netlist, each
+without one group of wiring capacitors, were run in the same deck to 0.3 s at tt. Without the eight capacitors
+between the summing nodes and fbp, fbn, outp and outn (26 fF) the output difference reads −1.0, −0.9 and +0.5 mV at
+0.1, 0.2 and 0.3 s, against −1.1, −1.1 and +0.3 mV for the schematic and −2.2, −3.5 and −3.4 mV for the whole
+extraction. Without the pseudo-resistor nodes' capacitors, or without the 154 fF between the summing nodes, it
+moves only part of the way back, and without every capacitor from a summing node to a net other than the inputs
+and the supplies it overshoots to +2.5 mV. Those eight capacitors hold the 1.76 fF by which sumn couples more to its
+own feedback port than sump, which the Cf units' places in the centre column of the array leave. That is where the
+layout is to be mended. It stands in signoff/pending (``lna-layout``), and the chain configurations keep the
+schematic until then. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
 with 30 samples at tt, ss_cold and ff_hot (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot
 --samples 30` with the drawn stage listed, commit 87872fc). Before the mirroring the same command at tt read 58.15
 to 64.80 dB, 12 of 30 samples under 60 dB (commit 9315c49 on the first layout), which is the 40 fF of difference
