@@ -252,8 +252,8 @@ between the summing nodes and fbp, fbn, outp and outn (26 fF) the output differe
 extraction. Without the pseudo-resistor nodes' capacitors, or without the 154 fF between the summing nodes, it
 moves only part of the way back, and without every capacitor from a summing node to a net other than the inputs
 and the supplies it overshoots to +2.5 mV. Those eight capacitors hold the 1.76 fF by which sumn couples more to its
-own feedback port than sump, which the Cf units' places in the centre column of the array leave. That is where the
-layout is to be mended. It stands in signoff/pending (``lna-layout``), and the chain configurations keep the
+own feedback port than sump, which the Cf units' places in the centre column of the array leave, so that is the
+first place to mend. A copy with only that difference taken out was not run. It stands in signoff/pending (``lna-layout``), and the chain configurations keep the
 schematic until then. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
 with 30 samples at tt, ss_cold and ff_hot (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot
 --samples 30` with the drawn stage listed, commit 87872fc). Before the mirroring the same command at tt read 58.15
