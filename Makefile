@@ -89,16 +89,17 @@ build/gds/lna.gds: layout/lna.py spice/lna.spice spice/lna_ota.spice spice/lna_c
 # the chain benches probe the drawn stage by its schematic names, which Magic's extraction does not keep
 extracted: build/extracted/lna_named.spice
 
-build/extracted/lna_named.spice: build/gds/lna.gds python/sukfe/extracted.py
+build/extracted/lna.spice: build/gds/lna.gds
 	signoff extract signoff/lna.toml lna
-	PYTHONPATH=python $(PYTHON) -m sukfe.extracted build/extracted/lna.spice $@
+
+build/extracted/lna_named.spice: build/extracted/lna.spice python/sukfe/extracted.py
+	PYTHONPATH=python $(PYTHON) -m sukfe.extracted $< $@
 
 layout-png: build/gds/lna.gds
 	$(LAYOUT_PYTHON) layout/png.py build/gds/lna.gds doc/lna_layout.png
 
 # capacitance of the summing nodes in the extracted stage, and their mirror match
-wiring: build/gds/lna.gds
-	signoff extract signoff/lna.toml lna
+wiring: build/extracted/lna.spice
 	$(PYTHON) layout/wiring.py
 
 test:

@@ -9,6 +9,10 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from sukfe.extracted import flatten, read_schematic  # noqa: E402
+
 OUT = os.path.join(ROOT, "build/gds/lna.gds")
 PORTS = "vdda vss inp inn outp outn fbp fbn cmo cmi fs ib_ota ib_cm ib_pr".split()
 
@@ -82,39 +86,12 @@ variants = {}
 
 
 # schematic
-def read_netlist():
-    subckts, current = {}, None
-    for name in ("lna", "lna_ota", "lna_cmfb", "pseudores", "prbias"):
-        for line in open(os.path.join(ROOT, "spice", name + ".spice")):
-            words = line.split("*")[0].split()
-            if not words:
-                continue
-            if words[0].lower() == ".subckt":
-                current = subckts[words[1]] = {"ports": words[2:], "parts": []}
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current is not None and words[0][0] in "xX":
-                nodes = [word for word in words[1:] if "=" not in word]
-                values = dict(word.split("=") for word in words[1:] if "=" in word)
-                current["parts"].append((words[0], nodes[:-1], nodes[-1], values))
-    return subckts
-
-
-def flatten(subckts, name, prefix="", nets=None):
-    nets = nets or {}
-    devices = {}
-    for part, nodes, model, values in subckts[name]["parts"]:
-        mapped = [nets.get(node, prefix + node) for node in nodes]
-        if model in subckts:
-            devices.update(flatten(subckts, model, prefix + part + ".", dict(zip(subckts[model]["ports"], mapped))))
-        else:
-            size = {key: float(values[key].rstrip("u")) for key in ("w", "l")}
-            devices[prefix + part] = dict(model=model, nets=mapped, ng=int(values.get("ng", 1)), **size)
-    return devices
-
-
 def schematic_devices():
-    devices = flatten(read_netlist(), "lna")
+    devices = {}
+    for device in flatten(read_schematic(os.path.join(ROOT, "spice")), "lna"):
+        values = device["values"]
+        size = {key: float(values[key].rstrip("u")) for key in ("w", "l")}
+        devices[device["name"]] = dict(model=device["model"], nets=device["nets"], ng=int(values.get("ng", 1)), **size)
     for name in SPLIT:
         whole = devices.pop(name)
         for half in (1, 2):
