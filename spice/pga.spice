@@ -6,9 +6,9 @@
 xota vdda vss pos sum out boost ib pga_ota
 
 * input caps, the switched half moves between in and vcm
-* at 40 db the half rests on vcm, the level that in and sum sit at, so a gain change moves no charge onto cf and
-* aout takes its new gain at once; tied to vss it stepped aout by the half's 0.6 v to a rail, and a fast-settle
-* cannot clear that on a live r-wave
+* at 40 db the half rests on vcm, the dc level of in, so it holds the same charge in either position, a gain change
+* moves no charge onto cf and aout takes its new gain at once; tied to vss it stepped aout by 0.6 v to a rail, and a
+* fast-settle cannot clear that on a live r-wave
 xcin1 sum in cap_cmim w=25.82u l=25.82u
 xcin2 sum half cap_cmim w=25.82u l=25.82u
 xcf sum out cap_cmim w=25.82u l=25.82u
@@ -35,8 +35,8 @@ xgin gainb gain vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 
 * transmission gate to the switched half at 46 db, and its switch to vcm at 40 db
 * the vcm switch is an nmos alone: a pmos there would forward-bias its drain into the well on vdda whenever the
-* header is off and vcm is driven, and the half needs only to settle within a millisecond, which the nmos does
-* at its 0.48 v of drive at 1.08 v
+* header is off and vcm is driven, and at its 0.48 v of drive at 1.08 v the nmos still settles the half well
+* inside the 4 ms before aout is judged
 xtgn in gain half vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtgp in gainb half vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtvn vcm gainb half vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

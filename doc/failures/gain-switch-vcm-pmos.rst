@@ -10,4 +10,5 @@ Cause: the gate's PMOS has its drain on vcm and its well on vdda. The run starts
 junction would feed the dead vdda rail from the vcm pin in a real power-down.
 
 Fix: the switch to vcm is an NMOS alone, whose junctions sit on vss. At 40 dB it has the gain inverter's output
-(vdda) on its gate, so it has 0.48 V of drive at 1.08 V, which settles the 1 pF half within a millisecond.
+(vdda) on its gate, so it has 0.48 V of drive at 1.08 V. The gain-switch bench at ss_cold reads aout within
+3.68 mV of vcm in the first 4 ms after each switch as over the rest of its window (doc/notes/miller.rst).
