@@ -253,8 +253,8 @@ extraction. Without the pseudo-resistor nodes' capacitors, or without the 154 fF
 moves only part of the way back, and without every capacitor from a summing node to a net other than the inputs
 and the supplies it overshoots to +2.5 mV. Those eight capacitors hold the 1.76 fF by which sumn couples more to its
 own feedback port than sump, which the Cf units' places in the centre column of the array leave, so that is the
-first place to mend. A copy with only that difference taken out was not run. It stands in signoff/pending (``lna-layout``), and the chain configurations keep the
-schematic until then. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
+first place to mend. A copy with only that difference taken out was not run. It stands in signoff/pending (``lna-layout``) and in doc/failures/lna-drawn-chain-drift.rst, and the
+chain configurations keep the schematic until then. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
 with 30 samples at tt, ss_cold and ff_hot (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot
 --samples 30` with the drawn stage listed, commit 87872fc). Before the mirroring the same command at tt read 58.15
 to 64.80 dB, 12 of 30 samples under 60 dB (commit 9315c49 on the first layout), which is the 40 fF of difference
@@ -277,8 +277,8 @@ least saturation margin at dc (mV)              −75 to 40            13 to 33
 =============================================== ==================== ====================
 
 The same happens at tt, where the drawn stage's samples all sit at 0.602 V and the schematic's spread from 0.439 to
-0.603 V, and it stays when the drawn devices are given the schematic's fingers and junction areas, so it comes from
-the order in which Newton meets the nodes and not from the devices. The two solutions are the ones of
+0.603 V, and it stays when the drawn devices are given the schematic's fingers and junction areas, so the drawn devices'
+sizes do not pick the solution. What does is not found. The two solutions are the ones of
 ``lna-dc-chain``, and the chain's benches, whose transient op starts from the released state, sit on the lower one
 (summing nodes at 0.316 to 0.354 V at ff_hot in the cmrr samples above).
 
