@@ -41,7 +41,7 @@ The drawn low-noise stage (574.8 by 261.4 µm, `make layout-png`), with its capa
 
 ## Results
 
-Every analog figure of signoff/sukfe.toml below is from the schematic with estimated wire loads, the lna rows of signoff/lna.toml are from the extracted layout of the low-noise stage, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 7f26ca9, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
+Every analog figure of signoff/sukfe.toml below is from the schematic with estimated wire loads, the lna rows of signoff/lna.toml are from the extracted layout of the low-noise stage, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 on a fresh clone of commit d3de29e (`bash .ci/run`, which calls `make check`), whose figures equal those of the earlier run on 7f26ca9, except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corner | Source | Met |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 7f26ca9 with
 | lna_loop (signoff/lna.toml, extracted layout) | 1 | 23 s (25 s at ss_cold, 21 s at ff_hot) | 20 s on the schematic | |
 | drc, lvs, pex of the low-noise layout (signoff/lna.toml) | 1 each | 7 s, 2 s, 2 s | not drawn | |
 
-The startup bench now holds eleven states in two transients, and the cmrr samples shared the machine with fewer other runs than in the earlier run. The whole CI is still over its 7,200 s of CPU while within its 30 minutes, which stands in signoff/pending as ci-budget. The chain benches simulate the low-noise schematic, so the drawn stage adds only the lna configuration's runs; the CI run of 1748e00, with the drawn stage in every chain bench, took 1391 s wall and 8,079 s CPU (doc/notes/lna.rst).
+The startup bench now holds eleven states in two transients, and the cmrr samples shared the machine with fewer other runs than in the earlier run. The later CI run on d3de29e took 1380 s wall and 8,275 s CPU with the same figures. The whole CI is still over its 7,200 s of CPU while within its 30 minutes, which stands in signoff/pending as ci-budget. The chain benches simulate the low-noise schematic, so the drawn stage adds only the lna configuration's runs; the CI run of 1748e00, with the drawn stage in every chain bench, took 1391 s wall and 8,079 s CPU (doc/notes/lna.rst).
 
 ## Runs outside CI
 
@@ -135,10 +135,10 @@ The startup bench now holds eleven states in two transients, and the cmrr sample
 | low-noise stage over mismatch | `signoff sim benches/blocks/lna_mismatch.toml lna_op --corner ff_hot --samples 30` | lower corner 0.087 to 0.386 Hz, 19 of 30 above 0.1 Hz; ΔI sigma 35 fA (lna-mismatch, commit 1f05ae1) | schematic |
 | wake-up followed to 4 s at ff_hot | `signoff sim benches/blocks/wake_long.toml wake_long --corner ff_hot`, then with `--samples 6` | nominal 6.48 mV from 4 ms to 4 s; six samples 304 to 503 mV against 20 mV (lna-mismatch, commit 388bb29) | schematic |
 | gain switched while awake | `signoff sim benches/blocks/gain_switch.toml gain_switch --corner tt,ss_cold` | aout within 4.59 mV (tt) and 3.68 mV (ss_cold) of vcm from 4 to 50 ms after each switch, against 20 mV (commit cc0f192); the earlier tie of the switched half to vss read 563.6 mV at tt | schematic |
-| detection with the gain switched on the first R peak | `signoff sim benches/blocks/gain_switch.toml detect_switch detect_code2 --corner tt` | 1 error with threshold code 3 kept (the second R-wave, 47.3 mV at 40 dB, under the code's 56 mV); 0 errors with the code moved to 2 at the switch | schematic |
-| low-noise layout, summing-node wiring | `make wiring` | capacitance to nets that do not follow the common mode 155.73 and 156.11 fF on sump and sumn, mirrored pairs within 1.76 fF | extracted layout |
+| detection with the gain switched on the first R peak | `signoff sim benches/blocks/gain_switch.toml detect_switch detect_code2 --corner tt` | 1 error with threshold code 3 kept (the second R-wave, 47.3 mV at 40 dB, under the code's 56 mV, commit cc0f192); 0 errors with the code moved to 2 at the switch (commit 5e24a89) | schematic |
+| low-noise layout, summing-node wiring | `make wiring` | capacitance to nets that do not follow the common mode 155.73 and 156.11 fF on sump and sumn, mirrored pairs within 1.76 fF (commit d0740ba) | extracted layout |
 | cmrr with the drawn low-noise stage | the cmrr command above with lna listed as a drawn cell in signoff/sukfe.toml (commit 87872fc) | least 66.92, 62.85 and 62.11 dB, all 90 samples met | low-noise stage extracted |
-| low-noise stage over mismatch, drawn | `signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30` | the plain op lands on the stage's upper dc solution in every sample (summing nodes at 0.661 V); lower corner 0.196 to 6.03 Hz, ΔI sigma 26 fA (lna-mismatch) | extracted layout |
+| low-noise stage over mismatch, drawn | `signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30` | the plain op lands on the stage's upper dc solution in every sample (summing nodes at 0.661 V); lower corner 0.196 to 6.03 Hz, ΔI sigma 26 fA (lna-mismatch, commit e4a1455) | extracted layout |
 | start-up with the branch cut | `signoff run signoff/sukfe.toml --only faults`, and copies of the startup deck with a 25 nA crossing measure | the cut reference still starts, 28, 366 and 2.7 us after bias_en at tt, ss_cold and ff_hot against 488 us allowed, so the fault iref_startup_cut is not caught (startup-branch) | schematic |
 
 Each row names the commit whose circuit it ran, where that differs from the CI run's.
