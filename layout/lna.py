@@ -76,6 +76,11 @@ OTHER = {"p": "n", "n": "p"}
 # inp and inn spines, this far left of the array and well clear of the outer summing-node spine
 INPUTS = {"p": 20.5, "n": 23.0}
 CENTRE = 7
+# centre column from the bottom: each feedback unit has one feedback unit of the other side and one input unit of
+# the other side beside it, and both sides share one centroid
+CENTRE_COLUMN = [("i", "n"), ("f", "p"), ("f", "n"), ("i", "p"), ("i", "p"), ("f", "n"), ("f", "p"), ("i", "n")]
+FEEDBACK_X = {"p": -3.0, "n": 3.0}
+SUMMING_X = {"p": -5.0, "n": 5.0}
 
 
 ly = db.Layout()
@@ -238,7 +243,6 @@ def capacitor_array(x0, y0, stubs):
     columns, rows = 15, len(SIDES) + 2
     mid = UNIT / 2
     cx = unit_origin(CENTRE, 0, x0, y0)[0] + mid
-    feedback = {("p", 4), ("p", 5), ("n", 3), ("n", 6)}
     right_edge = unit_origin(columns - 1, 0, x0, y0)[0] + UNIT
     top_row = 0.0
     for row in range(rows):
@@ -251,13 +255,20 @@ def capacitor_array(x0, y0, stubs):
                 continue
             side, rc = SIDES[row - 1], uy + mid
             top_row = max(top_row, rc)
-            if column == CENTRE and (side, row) in feedback:
-                line = cx + (2.5 if side == "p" else 7.0)
-                rect(top, "TopVia2", line - 0.45, rc - 0.45, line + 0.45, rc + 0.45)
-                bottom = cx - (4.0 if side == "p" else 6.0)
-                vias(top, bottom, rc + 4, "Metal3", "Metal5")
+            if column == CENTRE:
+                kind, side = CENTRE_COLUMN[row - 1]
+                if kind == "f":
+                    rect(top, "TopVia2", cx + FEEDBACK_X[side] - 0.45, rc - 0.45, cx + FEEDBACK_X[side] + 0.45, rc + 0.45)
+                    vias(top, cx + SUMMING_X[side], rc + 4, "Metal3", "Metal5")
+                    continue
+                # an input unit joins the half of its row that carries its side
+                toward = -1 if side == SIDES[row - 1] else 1
+                tv = cx + toward * 7.2
+                rect(top, "TopVia2", tv - 0.45, rc + 3.55, tv + 0.45, rc + 4.45)
+                vy = rc - 4 if toward < 0 else rc - 5.2
+                rect(top, "Via4", cx - 0.095, vy - 0.095, cx + 0.095, vy + 0.095)
                 continue
-            tv = cx - 2 if column == CENTRE else ux + mid
+            tv = ux + mid
             rect(top, "TopVia2", tv - 0.45, rc + 3.55, tv + 0.45, rc + 4.45)
             rect(top, "Via4", ux + mid - 0.095, rc - 4.095, ux + mid + 0.095, rc - 3.905)
 
@@ -265,8 +276,8 @@ def capacitor_array(x0, y0, stubs):
             left, rc = SIDES[row - 1], uy + mid
             right = OTHER[left]
             # tops: two halves of TopMetal2 out to the spines, the centre column kept for the feedback lines
-            rect(top, "TopMetal2", x0 - (6.5 if left == "p" else 10.5), rc + 3, cx - 1, rc + 5)
-            rect(top, "TopMetal2", cx + 10.5, rc + 3, right_edge + (10.5 if right == "p" else 6.5), rc + 5)
+            rect(top, "TopMetal2", x0 - (6.5 if left == "p" else 10.5), rc + 3, cx - 6.2, rc + 5)
+            rect(top, "TopMetal2", cx + 6.2, rc + 3, right_edge + (10.5 if right == "p" else 6.5), rc + 5)
             # bottoms: the left half on its own Metal4 line, the right half's line passing under the left half, both
             # out to the inp and inn spines
             end = unit_origin(columns - 2, 0, x0, y0)[0] + UNIT
@@ -291,11 +302,13 @@ def capacitor_array(x0, y0, stubs):
         label("in" + side, layer, x, low + 1)
 
     # the feedback lines and the summing-node centre lines all run up to row 6, so each pair has one length
-    lines = {"fbp": (cx + 2.5, y0 + 6 * PITCH + mid), "fbn": (cx + 7.0, y0 + 6 * PITCH + mid)}
-    for (net, (x, end)), depth in zip(lines.items(), (low, low - 4)):
+    # both pairs of lines run the column's full height, so each passes over the same input units
+    end = y0 + len(CENTRE_COLUMN) * PITCH + UNIT
+    for net, depth in (("fbp", low), ("fbn", low - 4)):
+        x = cx + FEEDBACK_X[net[-1]]
         rect(top, "TopMetal2", x - 1, depth - 1, x + 1, end + 1)
         drop_top_metal2(x, depth, net, stubs)
-    for net, x, end in (("sump", cx - 4, y0 + 6 * PITCH + mid + 4), ("sumn", cx - 6, y0 + 6 * PITCH + mid + 4)):
+    for net, x, end in (("sump", cx + SUMMING_X["p"], end + 4), ("sumn", cx + SUMMING_X["n"], end + 4)):
         route(top, "Metal3", x, low, x, end)
         vias(top, x, low, "Metal3", "Metal5")
         stubs.append((net, x, low, 0))

@@ -100,14 +100,17 @@ array. The stage measures 574.8 µm by 261.4 µm.
 The capacitors form one array of 13 by 8 units inside a ring of 42 dummy units, at a pitch of 18.8 µm. Each half
 row belongs to one side. The left halves run p n n p p n n p from the bottom and the right halves the other way
 round, so both sides share one centroid in both directions and meet their own units, the other side's units and
-the dummy ring along equally many edges. The centre column belongs to the left halves, and its four
-Cf units sit in it, those of the p side in the two middle rows and those of the n side in the rows next to them.
+the dummy ring along equally many edges. The four Cf units sit in the centre column, which holds from the bottom
+Cin n, Cf p, Cf n, Cin p, Cin p, Cf n, Cf p and Cin n. Each Cf unit then has one Cf unit and one Cin unit of the
+other side beside it, and the Cf units of both sides share the array's centroid. The column's Cin units join
+whichever half row carries their side.
 The Cin top plates of each half row are joined on TopMetal2 and meet two TopMetal1 spines on each side of the
 array, sump inside and sumn outside on the left and the reverse on the right, so each summing node has one inner
 and one outer spine of the same length. The bottom plates of each half row are joined on Metal4 and meet the inp
 (Metal3) and inn (Metal4) spines on the left, 20.5 and 23 µm clear of the array, and the right half's line passes
-under the left half. The Cf plates leave the centre column on TopMetal2 (top) and Metal3 (bottom), and the four
-lines all run up to the sixth row, so the two sides' lines have one length. Each dummy has its two plates joined
+under the left half. The Cf plates leave the centre column on TopMetal2 (top) and Metal3 (bottom), fbp and sump
+3 and 5 µm left of the column's axis and fbn and sumn as far right of it, and all four lines run the column's full
+height, so each passes over the same input units. Each dummy has its two plates joined
 through a TopVia1 tab on the outer side of the ring and is otherwise left floating, so LVS drops it.
 
 The transistors stand in two rows on either side of a routing channel that holds one Metal4 track per net. Each
@@ -160,10 +163,10 @@ TopMetal2 wider than 5 µm                                           none
 =================================================================== ========= ======
 
 The whole `signoff run signoff/lna.toml` on this layout finds no DRC violation, matches 186 devices and the 14
-ports, and extracts 3533 fF of wiring capacitance. In that extracted netlist each summing node carries about 466 fF
-of wiring, cmo and cmi are coupled by 0.9 fF, and outp and outn carry 145.6 and 144.8 fF, of which 78.9 and 78.2 fF
-go to nets that do not follow the common mode, as layout/wiring.py counts them below. The same run reads a
-common-mode phase margin (pm_lna_cm) of 86.4°, 88.8° and 90.4° at ff_hot, tt and ss_cold against 55°, with the
+ports, and extracts 3553 fF of wiring capacitance. In that extracted netlist each summing node carries about 475 fF
+of wiring, cmo and cmi are coupled by 0.9 fF, and outp and outn carry 145.6 and 144.8 fF, of which 78.4 and 77.4 fF
+go to nets that do not follow the common mode. The same run reads a
+common-mode phase margin (pm_lna_cm) of 86.5°, 88.7° and 90.4° at ff_hot, tt and ss_cold against 55°, with the
 40 fF output estimates taken out of lna_loop, since the drawn outputs carry their own wiring. The lna_loop bench's
 operating point converges there only through ngspice's transient fallback.
 
@@ -180,25 +183,27 @@ this layout it reads (extracted layout, fF):
 =========================================== ======= ======= ==========
 Capacitance of the summing node to          sump    sumn    Difference
 =========================================== ======= ======= ==========
-every net                                   465.7   466.8
-nets that do not follow the common mode     155.7   156.1   −0.4
-vss                                         87.2    87.5    −0.3
+every net                                   474.5   474.8
+nets that do not follow the common mode     161.8   161.9   −0.02
+vss                                         93.3    93.3    0.03
 vdda                                        64.2    63.9    0.3
-its own input (inp, inn)                    86.7    88.3    −1.6
-the other input                             12.4    12.6    −0.1
-its own feedback port (fbp, fbn)            7.9     9.7     −1.8
-the other feedback port                     3.9     3.7     0.2
+its own input (inp, inn)                    89.9    87.5    2.4
+the other input                             12.8    14.7    −1.9
+its own feedback port (fbp, fbn)            9.1     8.6     0.5
+the other feedback port                     7.7     7.2     0.5
 its own device's drain (foldn, foldp)       0.24    0.41    −0.17
 xota_tail                                   0.68    0.74    −0.06
-the dummy plates                            42.7    40.4
-the other summing node                      153.6   153.6
+the dummy plates                            40.7    42.7
+the other summing node                      149.7   149.7
 =========================================== ======= ======= ==========
 
-No other mirrored pair differs by more than 0.4 fF. The two largest differences come from the centre column, where
-each Cf unit of the n side lies next to a Cin unit of its own side and those of the p side lie next to each other.
-Evening them out would part the two sides' Cf centroids, so they stay. Before the mirroring, sump had 99.9 fF to vss
+No other mirrored pair differs by more than 0.4 fF. The feedback ports matter most, because the difference between
+a summing node's capacitance to its own port and to the other port adds to its side's Cf. On the earlier centre
+column, with the Cf units of the n side next to Cin units of their own side, that difference was −1.96 fF against
++0.05 fF now, and it made aout drift in the chain (doc/failures/lna-drawn-chain-drift.rst). The input pairs'
+differences add to Cin, where 2 fF is 0.01 %. Before the mirroring, sump had 99.9 fF to vss
 and 35.8 fF to vdda and sumn 174.7 fF to vss, 44.8 fF more to fixed nets in all. The pair's side-by-side tracks
-raise the coupling between the summing nodes from 68 to 154 fF, which adds less than 1 % to the 20.8 pF of Cin and
+raise the coupling between the summing nodes from 68 to 150 fF, which adds less than 1 % to the 20.8 pF of Cin and
 Cf on each side.
 
 The layout fault ``lna_cin_via`` in signoff/lna.toml leaves out the TopVia2 of one Cin unit on the sump side, so
@@ -239,22 +244,39 @@ detect                    2 errors at ss_cold              0
 ========================= ================================ ======================================
 
 Every other row was met as before. The detection errors come from a drift of aout over the record. Taken as the median
-of aout in 40 ms windows, aout falls from 2 mV below vcm at 20 ms to 120 mV below it at 0.5 s at tt, so the second
-R-wave stays under the threshold, and rises to 93 mV above vcm by 0.5 s at ss_cold, so qrs stays high from 0.33 s.
-A copy of the wake deck with the ECG record and no strobes after 50 ms, run to 0.6 s at tt with the drawn stage and
-with its schematic, shows where it starts: the low-noise outputs of the drawn stage move apart at about 13 mV/s
-against the schematic's, which is a differential current of about 10 fA at the summing nodes. The drift stays when
-the drawn devices are given the schematic's fingers, junction areas and pre_layout, and when the floating dummy
-plates are tied to vss in the netlist, so it comes from the wiring capacitances. Copies of the named netlist, each
-without one group of wiring capacitors, were run in the same deck to 0.3 s at tt. Without the eight capacitors
-between the summing nodes and fbp, fbn, outp and outn (26 fF) the output difference reads −1.0, −0.9 and +0.5 mV at
-0.1, 0.2 and 0.3 s, against −1.1, −1.1 and +0.3 mV for the schematic and −2.2, −3.5 and −3.4 mV for the whole
-extraction. Without the pseudo-resistor nodes' capacitors, or without the 154 fF between the summing nodes, it
-moves only part of the way back, and without every capacitor from a summing node to a net other than the inputs
-and the supplies it overshoots to +2.5 mV. Those eight capacitors hold the 1.76 fF by which sumn couples more to its
-own feedback port than sump, which the Cf units' places in the centre column of the array leave, so that is the
-first place to mend. A copy with only that difference taken out was not run. It stands in signoff/pending (``lna-layout``) and in doc/failures/lna-drawn-chain-drift.rst, and the
-chain configurations keep the schematic until then. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
+of aout in 40 ms windows, aout fell from 2 mV below vcm at 20 ms to 120 mV below it at 0.5 s at tt, so the second
+R-wave stayed under the threshold, and rose to 93 mV above vcm by 0.5 s at ss_cold, so qrs stayed high from 0.33 s.
+
+At tt the drift came from the centre column of the capacitor array, which gave the two halves effective feedback
+capacitances 2 fF apart (doc/failures/lna-drawn-chain-drift.rst). With the column rearranged, the detection bench
+with the drawn stage read 0 errors at tt and 2 at ss_cold (`signoff sim signoff/sukfe.toml detect --corner
+tt,ss_cold` with lna listed as a drawn cell, extracted layout, on a first version whose lines stopped at the middle
+of the top row). On the layout as it now stands it reads 2 errors at ss_cold, where aout rises to 93 mV above vcm in
+the window from 0.4 to 0.5 s (tt was not run again). The drift bench (benches/blocks/drift.toml, the chain from power-down with the ECG record
+and the strobe stopped after 50 ms, run to 0.5 s) separates that corner's cause. At ss_cold the summing nodes creep
+upward at about 40 mV/s through the whole record on the schematic and on the drawn stage alike, and the low-noise
+output difference, averaged from 0.4 to 0.5 s, reads:
+
+=================================================================== ===================
+Netlist at ss_cold                                                  output difference
+=================================================================== ===================
+schematic                                                           −0.02 mV
+schematic, three mismatch samples                                   +47.5 to +60.5 mV
+drawn stage                                                         +14.2 mV
+drawn stage, pseudo-resistor nodes' wiring of the n side mirrored   +11.4 mV
+drawn stage, pseudo-resistor nodes' wiring of the p side mirrored   −10.1 mV
+drawn stage without the summing nodes' wiring but to inputs and      +13.6 mV
+supplies
+drawn stage without the wiring between the output ports and other    +11.6 mV
+nets
+=================================================================== ===================
+
+Each change to the wiring moves the figure by about as much as the figure itself, and both mirrored copies, which
+leave no difference on the pseudo-resistor nodes, land on opposite sides. The drift is therefore not one
+asymmetry of the drawing. It is the stage's sensitivity to femtoampere differences between its summing nodes at
+ss_cold, where the pseudo-resistors carry too little to hold the outputs (``lna-mismatch``), and the kit's
+mismatch gives the schematic a larger difference than the drawing does. Until that is mended, the chain
+configurations keep the schematic of the stage, and ``lna-layout`` stays in signoff/pending. With the summing nodes' wiring mirrored, cmrr on the drawn stage reads at least 66.92, 62.85 and 62.11 dB
 with 30 samples at tt, ss_cold and ff_hot (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot
 --samples 30` with the drawn stage listed, commit 87872fc). Before the mirroring the same command at tt read 58.15
 to 64.80 dB, 12 of 30 samples under 60 dB (commit 9315c49 on the first layout), which is the 40 fF of difference
