@@ -28,11 +28,11 @@ The eight capacitors to the output and feedback ports held a 1.76 fF side differ
 lay in the centre column next to a Cin unit of its own side, while those of the p side lay next to each other, so
 fbn met sumn's top plates along two edges that fbp never met on sump.
 
-Cause: the two halves' effective feedback capacitance differed by about 2 fF, 0.25 % of Cf. Copies of the drift deck
-run to 0.3 s at tt on the layout of commit 865845a (`signoff sim` with lna listed as a drawn cell, extracted netlist
-named as in the chain) separate the two ways the difference can act. The net difference is each summing node's
-capacitance to its own feedback port less that to the other port, and the common difference is its capacitance to
-both ports.
+First attempt: the two halves' effective feedback capacitance differed by about 2 fF, 0.25 % of Cf, so that
+difference was taken out. Copies of the drift deck run to 0.3 s at tt on the layout of commit 865845a (`signoff sim`
+with lna listed as a drawn cell, extracted netlist named as in the chain) separate the two ways it can act. The net
+difference is each summing node's capacitance to its own feedback port less that to the other port, and the common
+difference is its capacitance to both ports.
 
 ======================================================== ========== ========== =====================================
 Netlist                                                  net (fF)   common     output difference at 0.1, 0.2, 0.3 s
@@ -43,23 +43,25 @@ the same, sumn to fbn set to sump to fbp                 −0.20      +0.20     
 centre column rearranged, lines to row 7                 +0.11      +2.45      −0.8, 0.0, +2.1 mV
 ======================================================== ========== ========== =====================================
 
-Worked from these runs, the output difference at 0.3 s moves by about 4.5 mV for each femtofarad of net difference
-and 0.5 mV for each femtofarad of common difference. aout followed at about eight times that (−75 mV at 0.3 s on
-the layout of 865845a, +1.4 mV on the schematic). The same deck with abstol 1e-15 and vntol 1e-9 read −5.9 mV at
-0.3 s on the layout of 865845a and +0.27 mV on the schematic, so a part of the drawn figure is numerical, but most
-of it is not. The kit's cap_cmim mismatch (1 % over the root of the area in µm²) gives the two Cf of 2 units a
-difference of about 0.5 fF σ, and the mismatch runs include it.
+The same deck with abstol 1e-15 and vntol 1e-9 read −5.9 mV at 0.3 s on the layout of 865845a and +0.27 mV on the
+schematic, so a part of the drawn figure is numerical, but most of it is not. The centre column now holds, from the
+bottom, Cin n, Cf p, Cf n, Cin p, Cin p, Cf n, Cf p and Cin n. Each Cf unit then has a Cf unit and a Cin unit of the
+other side beside it, and both sides keep one centroid. The Cin units of the column join whichever half row carries
+their side, the feedback lines run at equal distances on either side of the column's axis, and both pairs of lines
+run the column's full height, so they pass over the same units. `make wiring` reads a net difference of +0.05 fF and
+a common difference of +0.09 fF.
 
-Fix: the centre column holds, from the bottom, Cin n, Cf p, Cf n, Cin p, Cin p, Cf n, Cf p and Cin n. Each Cf unit
-then has a Cf unit and a Cin unit of the other side beside it, and both sides keep one centroid. The Cin units of
-the column join whichever half row carries their side, the feedback lines run at equal distances on either side
-of the column's axis, and both pairs of lines run the column's full height, so they pass over the same input
-units. `make wiring` then reads a net difference of +0.05 fF and a common difference of +0.99 fF.
+Result: the attempt did not hold. An intermediate version of the column, its lines stopping at the middle of the top
+row, read 0 detection errors at tt and 2 at ss_cold. The final one reads +7.4 mV of output difference and +59 mV at
+aout from 0.4 to 0.5 s at tt in the drift bench (`signoff sim benches/blocks/drift.toml drift --corner tt`, extracted
+layout), where the intermediate one stayed within 2 mV up to 0.3 s, and the detection bench reads 2 errors at
+ss_cold.
 
-The detection bench with the rearranged stage reads 0 errors at tt but still 2 at ss_cold, where the drift has a
-second cause that the drawing only exposes. At ss_cold any femtoampere difference between the summing nodes ramps
-the outputs apart, because the pseudo-resistors carry too little to hold them. Mirroring the pseudo-resistor nodes'
-wiring of either side onto the other moved the output difference at 0.4 to 0.5 s from +14.2 mV to +11.4 and −10.1 mV,
-and three mismatch samples of the schematic read +47.5 to +60.5 mV (benches/blocks/drift.toml and copies of it,
-doc/notes/lna.rst). That belongs to ``lna-mismatch``, and the chain configurations keep the schematic of the stage
-until it is mended.
+Cause, as now understood: the stage turns any femtoampere difference between its summing nodes into a ramp of its
+outputs, because the pseudo-resistors carry too little at the level where the summing nodes sit. The drift bench
+to 0.5 s at ss_cold reads, as the output difference from 0.4 to 0.5 s, −0.02 mV on the schematic, +47.5 to
++60.5 mV on three mismatch samples of the schematic, +14.2 mV on the drawn stage, and +11.4 and −10.1 mV on two
+copies of the drawn stage with the pseudo-resistor nodes' wiring of one side mirrored onto the other. Both mirrored
+copies leave no difference on those nodes and still land on opposite sides, so no single asymmetry of the drawing
+is the cause. The schematic's nominal figures hold only because it is exactly symmetric. The cause belongs to
+``lna-mismatch``, and the chain configurations keep the schematic of the stage until it is mended there.

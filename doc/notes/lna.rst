@@ -247,13 +247,13 @@ Every other row was met as before. The detection errors come from a drift of aou
 of aout in 40 ms windows, aout fell from 2 mV below vcm at 20 ms to 120 mV below it at 0.5 s at tt, so the second
 R-wave stayed under the threshold, and rose to 93 mV above vcm by 0.5 s at ss_cold, so qrs stayed high from 0.33 s.
 
-At tt the drift came from the centre column of the capacitor array, which gave the two halves effective feedback
-capacitances 2 fF apart (doc/failures/lna-drawn-chain-drift.rst). With the column rearranged, the detection bench
-with the drawn stage read 0 errors at tt and 2 at ss_cold (`signoff sim signoff/sukfe.toml detect --corner
-tt,ss_cold` with lna listed as a drawn cell, extracted layout, on a first version whose lines stopped at the middle
-of the top row). On the layout as it now stands it reads 2 errors at ss_cold, where aout rises to 93 mV above vcm in
-the window from 0.4 to 0.5 s (tt was not run again). The drift bench (benches/blocks/drift.toml, the chain from power-down with the ECG record
-and the strobe stopped after 50 ms, run to 0.5 s) separates that corner's cause. At ss_cold the summing nodes creep
+The centre column of the capacitor array first gave the two halves effective feedback capacitances 2 fF apart,
+and it was rearranged (doc/failures/lna-drawn-chain-drift.rst). An intermediate version read 0 detection errors at
+tt and 2 at ss_cold (`signoff sim signoff/sukfe.toml detect --corner tt,ss_cold` with lna listed as a drawn cell,
+extracted layout). The final one, whose feedback capacitances match within 0.07 fF, reads 2 errors at ss_cold,
+where aout rises to 93 mV above vcm from 0.4 to 0.5 s, and its aout drifts to +59 mV over the same window at tt in
+the drift bench below, so matching the feedback capacitance did not end the drift. The drift bench (benches/blocks/drift.toml, the chain from power-down with the ECG record
+and the strobe stopped after 50 ms, run to 0.5 s) shows the cause at ss_cold. At ss_cold the summing nodes creep
 upward at about 40 mV/s through the whole record on the schematic and on the drawn stage alike, and the low-noise
 output difference, averaged from 0.4 to 0.5 s, reads:
 

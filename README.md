@@ -2,7 +2,7 @@
 
 sukfe is an ECG front-end macro for a wearable patch chip on IHP SG13G2. It takes one electrode pair, amplifies it by 46 dB (40 dB with `gain` low) over 0.5 to 150 Hz, compares the result with a pin-set threshold at every 512 Hz strobe and reports the decision on `qrs`. It runs from 1.08 to 1.32 V at 0 to 70 °C on sg13_lv devices, and is settled 4 ms after `en` rises. Everything except a few always-on gates and two synchroniser flip-flops sits behind a supply header.
 
-Every analog block is a hand-written SPICE subcircuit under spice/, the sequencer is SystemVerilog (rtl/seq.sv), and the whole chain runs in ngspice with the sequencer in Icarus through d_cosim. The low-noise stage is drawn by a KLayout script (layout/lna.py) and signed off with its extracted netlist in signoff/lna.toml. The chain benches still simulate schematics with estimated wire loads, because with the drawn stage the detection row fails at ss_cold, where the stage ramps on femtoampere differences between its summing nodes (doc/notes/lna.rst).
+Every analog block is a hand-written SPICE subcircuit under spice/, the sequencer is SystemVerilog (rtl/seq.sv), and the whole chain runs in ngspice with the sequencer in Icarus through d_cosim. The low-noise stage is drawn by a KLayout script (layout/lna.py) and signed off with its extracted netlist in signoff/lna.toml. The chain benches still simulate schematics with estimated wire loads, because with the drawn stage the detection rows fail: the stage ramps on femtoampere differences between its summing nodes, which its exactly symmetric schematic does not have (doc/notes/lna.rst).
 
 ## Block diagram
 
@@ -137,6 +137,7 @@ The startup bench now holds eleven states in two transients, and the cmrr sample
 | gain switched while awake | `signoff sim benches/blocks/gain_switch.toml gain_switch --corner tt,ss_cold` | aout within 4.59 mV (tt) and 3.68 mV (ss_cold) of vcm from 4 to 50 ms after each switch, against 20 mV (commit cc0f192); the earlier tie of the switched half to vss read 563.6 mV at tt | schematic |
 | detection with the gain switched on the first R peak | `signoff sim benches/blocks/gain_switch.toml detect_switch detect_code2 --corner tt` | 1 error with threshold code 3 kept (the second R-wave, 47.3 mV at 40 dB, under the code's 56 mV, commit cc0f192); 0 errors with the code moved to 2 at the switch (commit 5e24a89) | schematic |
 | low-noise layout, summing-node wiring | `make wiring` | capacitance to nets that do not follow the common mode 161.83 and 161.85 fF on sump and sumn, to the own and the other feedback port within 0.07 fF, mirrored pairs within 2.4 fF (the inputs) | extracted layout |
+| chain drift over the ECG record, drawn stage | `signoff sim benches/blocks/drift.toml drift --corner tt`, and copies at ss_cold | low-noise output difference +7.4 mV and aout +59 mV from 0.4 to 0.5 s at tt; +14.2 mV at ss_cold, where the schematic reads −0.02 mV and three of its mismatch samples +47.5 to +60.5 mV (lna-layout, lna-mismatch) | low-noise stage extracted |
 | cmrr with the drawn low-noise stage | the cmrr command above with lna listed as a drawn cell in signoff/sukfe.toml (commit 87872fc) | least 66.92, 62.85 and 62.11 dB, all 90 samples met | low-noise stage extracted |
 | low-noise stage over mismatch, drawn | `signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30` | the plain op lands on the stage's upper dc solution in every sample (summing nodes at 0.661 V); lower corner 0.196 to 6.03 Hz, ΔI sigma 26 fA (lna-mismatch, commit e4a1455, and the same on the rearranged capacitor array) | extracted layout |
 | start-up with the branch cut | `signoff run signoff/sukfe.toml --only faults`, and copies of the startup deck with a 25 nA crossing measure | the cut reference still starts, 28, 366 and 2.7 us after bias_en at tt, ss_cold and ff_hot against 488 us allowed, so the fault iref_startup_cut is not caught (startup-branch) | schematic |
