@@ -1,0 +1,275 @@
+import argparse
+import math
+import re
+import subprocess
+import sys
+import resource
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LEVELS = {"lna": "spice/lna.spice", "bpf": "spice/bpf.spice", "pga": "spice/pga.spice", "chain": "spice/sukfe.spice"}
+STAGES = ("lna", "bpf", "pga")
+MIDBAND_HZ = 10.0
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|Unable to open|^Too (few|many) parameters")
+
+
+class ModelError(Exception):
+    pass
+
+
+# deck writing
+
+def subcircuit(path, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", Path(path).read_text())
+    if not found:
+        raise ModelError(f"{path} holds no subcircuit {name}")
+    return found[0]
+
+
+def levels(root=ROOT):
+    return "\n\n".join(subcircuit(root / path, name) for name, path in LEVELS.items())
+
+
+def circuit(path, root=ROOT):
+    """The deck's circuit without its title, comments, control block and .end, with its own includes read in."""
+    path = Path(path)
+    lines = path.read_text().split("\n")
+    if path.suffix == ".sp":
+        lines = lines[1:]
+    kept, control = [], False
+    for line in lines:
+        word = line.strip().lower()
+        control = word.startswith(".control") or control and not word.startswith(".endc")
+        if control or word.startswith((".endc", "*")) or word == ".end":
+            continue
+        included = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
+        if not included:
+            kept.append(line)
+            continue
+        # the project's cells come from the netlist that signoff gives, and its levels from levels()
+        other = (path.parent / included[1]).resolve()
+        if other.parent != (root / "spice").resolve():
+            kept.append(circuit(other, root))
+    return "\n".join(kept)
+
+
+def deck(title, header, netlist, body, control):
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', levels(), body,
+                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def model_deck(osdi, parameters, vcm):
+    values = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
+    return "\n".join([
+        "sukfe model at the extracted parameters",
+        f".model chain_model sukfe {values}",
+        f"vcm vcm 0 {vcm}",
+        "vinp inp vcm dc 0 ac 0.5",
+        "vinn inn vcm dc 0 ac -0.5",
+        "nchain inp inn vcm aout chain_model",
+        ".control",
+        f"pre_osdi {osdi}",
+        "set num_threads=1",
+        "ac dec 20 1e-6 10k",
+        "wrdata model_ac.dat v(aout)",
+        ".endc",
+        ".end",
+        ""])
+
+
+# running
+
+def run(folder, name, text):
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode or ERRORS.search(output):
+        raise ModelError(f"ngspice failed on {name}.sp, see {folder / name}.log")
+    return output
+
+
+def compile_model(source, osdi):
+    done = subprocess.run(["openvaf", str(source), "-o", str(osdi)], capture_output=True, text=True)
+    if done.returncode or not Path(osdi).exists():
+        raise ModelError(f"openvaf failed on {source}: {done.stdout}{done.stderr}")
+
+
+# parsing
+
+def read_response(path):
+    """Frequency and complex response from wrdata of one complex vector."""
+    frequency, response = [], []
+    for line in Path(path).read_text().split("\n"):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise ModelError(f"{path}: expected frequency, real and imaginary part in '{line}'")
+        frequency.append(float(words[0]))
+        response.append(complex(float(words[1]), float(words[2])))
+    if len(frequency) < 2:
+        raise ModelError(f"{path} holds no response")
+    return frequency, response
+
+
+def read_sweep(path):
+    """Swept value and result from wrdata of one real vector."""
+    sweep, output = [], []
+    for line in Path(path).read_text().split("\n"):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise ModelError(f"{path}: expected swept value and result in '{line}'")
+        sweep.append(float(words[0]))
+        output.append(float(words[1]))
+    if len(sweep) < 2:
+        raise ModelError(f"{path} holds no sweep")
+    return sweep, output
+
+
+# extraction
+
+def decibels(value):
+    return 20 * math.log10(abs(value))
+
+
+def gain_at(frequency, response, at=MIDBAND_HZ):
+    """Signed gain at one frequency, its magnitude interpolated on a log axis and its sign from the real part."""
+    for index in range(len(frequency) - 1):
+        low, high = frequency[index], frequency[index + 1]
+        if low <= at <= high:
+            share = math.log(at / low) / math.log(high / low)
+            level = decibels(response[index]) * (1 - share) + decibels(response[index + 1]) * share
+            near = response[index] if share < 0.5 else response[index + 1]
+            return math.copysign(10 ** (level / 20), near.real)
+    raise ModelError(f"{at} Hz is outside the sweep")
+
+
+def _crossing(frequency, level, target, indices):
+    for before, after in zip(indices, indices[1:]):
+        if level[after] < target <= level[before]:
+            share = (level[before] - target) / (level[before] - level[after])
+            return 10 ** (math.log10(frequency[before]) * (1 - share) + math.log10(frequency[after]) * share)
+    return None
+
+
+def corners(frequency, response):
+    """Lower and upper 3 dB corners about the peak, interpolated on a log axis."""
+    level = [decibels(value) for value in response]
+    peak = max(range(len(level)), key=level.__getitem__)
+    target = level[peak] - 10 * math.log10(2)
+    low = _crossing(frequency, level, target, list(range(peak, -1, -1)))
+    high = _crossing(frequency, level, target, list(range(peak, len(level))))
+    if low is None or high is None:
+        raise ModelError("the response does not fall 3 dB below its peak on both sides")
+    return low, high
+
+
+def pole_pair(frequency, f_low, f_high):
+    return 1 / abs((1 - 1j * f_low / frequency) * (1 + 1j * frequency / f_high))
+
+
+def stage(frequency, response):
+    """Midband gain, which the pole pair brings back to the stage's own gain at 10 Hz, and its corners."""
+    f_low, f_high = corners(frequency, response)
+    gain = gain_at(frequency, response) / pole_pair(MIDBAND_HZ, f_low, f_high)
+    return {"gain": gain, "f_low": f_low, "f_high": f_high}
+
+
+def output_limit(output, rest):
+    """V_sat as the nearer of the two levels that an overdriven stage's output reaches, measured from its rest level."""
+    if not output:
+        raise ModelError("no transient to take the output limit from")
+    high, low = max(output) - rest, rest - min(output)
+    if high <= 0 or low <= 0:
+        raise ModelError("the output does not swing to both sides of its rest level")
+    return min(high, low)
+
+
+# benches
+
+def with_sine(body, amplitudes, frequency=MIDBAND_HZ):
+    """Give each named source a sine about its dc level."""
+    for name, amplitude in amplitudes.items():
+        found = re.search(rf"(?im)^({name}\s.*?\bdc\s+(\S+).*)$", body)
+        if not found:
+            raise ModelError(f"the deck has no source {name} with a dc level")
+        body = body.replace(found[1], f"{found[1]} sin({found[2]} {amplitude:.6g} {frequency:g})", 1)
+    return body
+
+
+def stage_runs(header, netlist, folder, vdd, vcm):
+    """Pole pair and gain from each stage's ac run, then its output limit under a sine 1.5 times too large for the supply."""
+    parameters = {}
+    setups = {"lna": ("v(outp) - v(outn)", "1e6", {"vinp": 0.5, "vinn": -0.5}, 0.0),
+              "bpf": ("v(out)", "1e4", {"vinp": 0.5, "vinn": -0.5}, vcm),
+              "pga": ("v(aout)", "1e5", {"vin": 1.0}, vcm)}
+    for name, (output, span, sources, rest) in setups.items():
+        body = circuit(ROOT / f"benches/blocks/{name}_ac.sp")
+        run(folder, f"{name}_ac", deck(f"{name} stage ac", header, netlist, body,
+                                      ["ac dec 20 1e-6 " + span, f"let out = {output}", f"wrdata {name}_ac.dat out"]))
+        found = stage(*read_response(folder / f"{name}_ac.dat"))
+
+        drive = 1.5 * vdd / abs(found["gain"])
+        driven = with_sine(body, {source: share * drive for source, share in sources.items()})
+        run(folder, f"{name}_tran", deck(f"{name} stage overdriven", header, netlist, driven,
+                                        ["tran 50u 200m", f"let out = {output}", f"wrdata {name}_tran.dat out"]))
+        time, swing = read_sweep(folder / f"{name}_tran.dat")
+        settled = [value for moment, value in zip(time, swing) if moment >= 1 / MIDBAND_HZ]
+        parameters |= {f"{name}_{key}": value for key, value in found.items()}
+        parameters[f"{name}_v_sat"] = output_limit(settled, rest)
+    return parameters
+
+
+def chain_run(header, netlist, folder):
+    body = circuit(ROOT / "benches/ac.sp")
+    # the transient op of the ac bench, unchanged
+    run(folder, "chain_ac", deck("chain ac", header, netlist, body,
+                                 ["optran 0 0 0 1u 12m 0", "save aout", "ac dec 20 1e-6 10k", "wrdata chain_ac.dat v(aout)"]))
+    return read_response(folder / "chain_ac.dat")
+
+
+def model_run(folder, parameters, vcm, source=ROOT / "model/sukfe.va"):
+    osdi = Path(folder) / "sukfe.osdi"
+    compile_model(source, osdi)
+    run(folder, "model_ac", model_deck(osdi, parameters, vcm))
+    return read_response(Path(folder) / "model_ac.dat")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sukfe.model")
+    parser.add_argument("--header", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--folder", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vcm", type=float, required=True)
+    options = parser.parse_args(arguments)
+    folder = Path(options.folder).resolve()
+    header, netlist = Path(options.header).resolve(), Path(options.netlist).resolve()
+
+    try:
+        for path in (header, netlist):
+            if not path.is_file():
+                raise ModelError(f"{path} is missing")
+        parameters = stage_runs(header, netlist, folder, options.vdd, options.vcm)
+        transistor = gain_at(*chain_run(header, netlist, folder))
+        model = gain_at(*model_run(folder, parameters, options.vcm))
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = {"gain_error_db": abs(decibels(model) - decibels(transistor)),
+               "transistor_gain_db": decibels(transistor), "model_gain_db": decibels(model),
+               **parameters, "cpu_s": used.ru_utime + used.ru_stime}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
