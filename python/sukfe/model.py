@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[2]
 LEVELS = {"lna": "spice/lna.spice", "bpf": "spice/bpf.spice", "pga": "spice/pga.spice", "chain": "spice/sukfe.spice"}
 STAGES = ("lna", "bpf", "pga")
 MIDBAND_HZ = 10.0
+# the ac bench's transient op: one analysis follows it in each deck
+TRANSIENT_OP = "optran 0 0 0 1u 12m 0"
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|Unable to open|^Too (few|many) parameters")
 
@@ -203,33 +205,36 @@ def with_sine(body, amplitudes, frequency=MIDBAND_HZ):
 
 
 def stage_runs(header, netlist, folder, vdd, vcm):
-    """Pole pair and gain from each stage's ac run, then its output limit under a sine 1.5 times too large for the supply."""
-    parameters = {}
+    """Pole pair and gain from each stage's ac run, then its output limit under a sine 1.5 times too large for the supply.
+
+    Both runs take the chain's transient op, since a plain op of these stages falls back to a transient one that leaves
+    the pseudo-resistor nodes unsettled. The overdriven run's first point gives that operating point's output offset."""
+    parameters, offsets = {}, {}
     setups = {"lna": ("v(outp) - v(outn)", "1e6", {"vinp": 0.5, "vinn": -0.5}, 0.0),
               "bpf": ("v(out)", "1e4", {"vinp": 0.5, "vinn": -0.5}, vcm),
               "pga": ("v(aout)", "1e5", {"vin": 1.0}, vcm)}
     for name, (output, span, sources, rest) in setups.items():
-        body = circuit(ROOT / f"benches/blocks/{name}_ac.sp")
+        body = circuit(ROOT / f"benches/model/{name}.inc")
         run(folder, f"{name}_ac", deck(f"{name} stage ac", header, netlist, body,
-                                      ["ac dec 20 1e-6 " + span, f"let out = {output}", f"wrdata {name}_ac.dat out"]))
+                                      [TRANSIENT_OP, "ac dec 20 1e-6 " + span, f"let out = {output}", f"wrdata {name}_ac.dat out"]))
         found = stage(*read_response(folder / f"{name}_ac.dat"))
 
         drive = 1.5 * vdd / abs(found["gain"])
         driven = with_sine(body, {source: share * drive for source, share in sources.items()})
         run(folder, f"{name}_tran", deck(f"{name} stage overdriven", header, netlist, driven,
-                                        ["tran 50u 200m", f"let out = {output}", f"wrdata {name}_tran.dat out"]))
+                                        [TRANSIENT_OP, "tran 50u 200m", f"let out = {output}", f"wrdata {name}_tran.dat out"]))
         time, swing = read_sweep(folder / f"{name}_tran.dat")
         settled = [value for moment, value in zip(time, swing) if moment >= 1 / MIDBAND_HZ]
         parameters |= {f"{name}_{key}": value for key, value in found.items()}
         parameters[f"{name}_v_sat"] = output_limit(settled, rest)
-    return parameters
+        offsets[f"{name}_op_offset_mv"] = (swing[0] - rest) * 1000
+    return parameters, offsets
 
 
 def chain_run(header, netlist, folder):
     body = circuit(ROOT / "benches/ac.sp")
-    # the transient op of the ac bench, unchanged
     run(folder, "chain_ac", deck("chain ac", header, netlist, body,
-                                 ["optran 0 0 0 1u 12m 0", "save aout", "ac dec 20 1e-6 10k", "wrdata chain_ac.dat v(aout)"]))
+                                 [TRANSIENT_OP, "save aout", "ac dec 20 1e-6 10k", "wrdata chain_ac.dat v(aout)"]))
     return read_response(folder / "chain_ac.dat")
 
 
@@ -255,7 +260,7 @@ def main(arguments=None):
         for path in (header, netlist):
             if not path.is_file():
                 raise ModelError(f"{path} is missing")
-        parameters = stage_runs(header, netlist, folder, options.vdd, options.vcm)
+        parameters, offsets = stage_runs(header, netlist, folder, options.vdd, options.vcm)
         transistor = gain_at(*chain_run(header, netlist, folder))
         model = gain_at(*model_run(folder, parameters, options.vcm))
     except (ModelError, OSError, ValueError) as error:
@@ -265,7 +270,7 @@ def main(arguments=None):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {"gain_error_db": abs(decibels(model) - decibels(transistor)),
                "transistor_gain_db": decibels(transistor), "model_gain_db": decibels(model),
-               **parameters, "cpu_s": used.ru_utime + used.ru_stime}
+               **parameters, **offsets, "cpu_s": used.ru_utime + used.ru_stime}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
