@@ -47,6 +47,13 @@ def test_output_limit_takes_the_nearer_side_in_either_order(output):
     assert model.output_limit(output, 0.6) == pytest.approx(0.25)
 
 
+def test_sweep_with_nan_fails(tmp_path):
+    path = tmp_path / "tran.dat"
+    path.write_text(" 0.0e+00 6.0e-01\n 1.0e-03 nan\n")
+    with pytest.raises(model.ModelError):
+        model.read_sweep(path)
+
+
 def test_output_on_one_side_only_fails():
     with pytest.raises(model.ModelError):
         model.output_limit([0.7, 0.9], 0.6)
@@ -73,7 +80,8 @@ def test_response_file_is_read(tmp_path):
     assert response[0].imag == pytest.approx(-4.0)
 
 
-@pytest.mark.parametrize("text", ["", " 1.0e+01  3.0e+00\n 2.0e+01  1.0e+00\n", " 1.0e+01 x 0\n 2.0e+01 1 0\n"])
+@pytest.mark.parametrize("text", ["", " 1.0e+01  3.0e+00\n 2.0e+01  1.0e+00\n", " 1.0e+01 x 0\n 2.0e+01 1 0\n",
+                                  " 1.0e+01 nan 0\n 2.0e+01 1 0\n"])
 def test_missing_or_garbled_response_fails(tmp_path, text):
     path = tmp_path / "ac.dat"
     path.write_text(text)

@@ -2,8 +2,8 @@ import argparse
 import math
 import re
 import subprocess
-import sys
 import resource
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -110,8 +110,11 @@ def read_response(path):
         words = line.split()
         if len(words) != 3:
             raise ModelError(f"{path}: expected frequency, real and imaginary part in '{line}'")
-        frequency.append(float(words[0]))
-        response.append(complex(float(words[1]), float(words[2])))
+        numbers = [float(word) for word in words]
+        if not all(map(math.isfinite, numbers)):
+            raise ModelError(f"{path}: '{line}' is not finite")
+        frequency.append(numbers[0])
+        response.append(complex(numbers[1], numbers[2]))
     if len(frequency) < 2:
         raise ModelError(f"{path} holds no response")
     return frequency, response
@@ -126,8 +129,11 @@ def read_sweep(path):
         words = line.split()
         if len(words) != 2:
             raise ModelError(f"{path}: expected swept value and result in '{line}'")
-        sweep.append(float(words[0]))
-        output.append(float(words[1]))
+        numbers = [float(word) for word in words]
+        if not all(map(math.isfinite, numbers)):
+            raise ModelError(f"{path}: '{line}' is not finite")
+        sweep.append(numbers[0])
+        output.append(numbers[1])
     if len(sweep) < 2:
         raise ModelError(f"{path} holds no sweep")
     return sweep, output
