@@ -200,6 +200,27 @@ Planted fault
 tests/faults/chain_bpf_one_input.patch wires both bandpass inputs to ``lna_outp`` in spice/sukfe.spice, and the ``[[fault]]`` entry expects it to fail model_gain.
 The stage runs do not read that file, so the parameters stay as they were and only the transistor chain loses its gain.
 On a patched copy of commit eb0188e, ``signoff sim signoff/sukfe.toml model --corner tt`` (schematic) read transistor_gain_db = −30.053 against model_gain_db = 45.751, so gain_error_db = 75.804.
+signoff's faults check, run at commit 6d4c8fb on a configuration that held only the corners, the model bench, this fault and the row model_gain, caught it at every corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - transistor_gain_db
+     - model_gain_db
+     - gain_error_db
+   * - tt
+     - −30.053
+     - 45.751
+     - 75.804
+   * - ss_cold
+     - −29.920
+     - 45.805
+     - 75.724
+   * - ff_hot
+     - −28.650
+     - 45.564
+     - 74.214
 
 What the model leaves out
 -------------------------
