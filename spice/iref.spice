@@ -30,8 +30,9 @@ xoffp vgp bias_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.
 xoffn vgn enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * start-up: kick pulls vgp down until the sense holds it low
-* pull-up of kick: thirty 0.15u/10u pmos in series, a real current whether the core runs or not, and with vgn at vss while disabled it also precharges kick
-* gates on vss, not vgn, because this much gate oxide at a full volt tunnels nanoamperes, which on vgn would move the core current
+* pull-up: thirty 0.15u/10u pmos in series carry a few tens of nA, core running or not, because at zero current the sense leaks more than an off pmos would
+* gates on vss and not on vgn, because this much oxide at a full volt tunnels nanoamperes, which on vgn would move the core current
+* with vgn held at vss while disabled, the same stack precharges kick
 xpull1 pull1 vss vdda vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpull2 pull2 vss pull1 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpull3 pull3 vss pull2 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -62,7 +63,7 @@ xpull27 pull27 vss pull26 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps
 xpull28 pull28 vss pull27 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpull29 pull29 vss pull28 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpull30 kick vss pull29 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* sense: five core units, so that it out-sinks the pull-up about tenfold and holds kick within a few mV of vss, where the leakage of xst1 does not move the core
+* sense: five core units out-sink the pull-up more than tenfold and hold kick within a few mV of vss, where the leakage of xst1 does not move the core
 xks kick vgn vss vss sg13_lv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xst1 vgp kick st vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xst2 st bias_en vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
