@@ -30,40 +30,41 @@ xoffp vgp bias_en vdda vdda sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.
 xoffn vgn enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * start-up: kick pulls vgp down until the sense holds it low
-* pull-up: thirty 0.15u/10u pmos in series carry a few tens of nA, core running or not, because at zero current the sense leaks more than an off pmos would
-* gates on vss and not on vgn, because this much oxide at a full volt tunnels nanoamperes, which on vgn would move the core current
+* pull-up: thirty 0.15u/10u pmos in series for a few tens of nA, core running or not, because at zero current the sense leaks more than an off pmos supplies
+* gates on vss, since this much oxide at a full volt tunnels nanoamperes, which on vgn would move the core current
+* one well per pmos on its source, so the stack conducts from one threshold of supply and kick is high before the core has headroom on a ramp
 * with vgn held at vss while disabled, the same stack precharges kick
 xpull1 pull1 vss vdda vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull2 pull2 vss pull1 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull3 pull3 vss pull2 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull4 pull4 vss pull3 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull5 pull5 vss pull4 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull6 pull6 vss pull5 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull7 pull7 vss pull6 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull8 pull8 vss pull7 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull9 pull9 vss pull8 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull10 pull10 vss pull9 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull11 pull11 vss pull10 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull12 pull12 vss pull11 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull13 pull13 vss pull12 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull14 pull14 vss pull13 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull15 pull15 vss pull14 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull16 pull16 vss pull15 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull17 pull17 vss pull16 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull18 pull18 vss pull17 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull19 pull19 vss pull18 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull20 pull20 vss pull19 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull21 pull21 vss pull20 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull22 pull22 vss pull21 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull23 pull23 vss pull22 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull24 pull24 vss pull23 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull25 pull25 vss pull24 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull26 pull26 vss pull25 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull27 pull27 vss pull26 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull28 pull28 vss pull27 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull29 pull29 vss pull28 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpull30 kick vss pull29 vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* sense: five core units out-sink the pull-up more than tenfold and hold kick within a few mV of vss, where the leakage of xst1 does not move the core
+xpull2 pull2 vss pull1 pull1 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull3 pull3 vss pull2 pull2 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull4 pull4 vss pull3 pull3 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull5 pull5 vss pull4 pull4 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull6 pull6 vss pull5 pull5 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull7 pull7 vss pull6 pull6 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull8 pull8 vss pull7 pull7 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull9 pull9 vss pull8 pull8 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull10 pull10 vss pull9 pull9 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull11 pull11 vss pull10 pull10 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull12 pull12 vss pull11 pull11 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull13 pull13 vss pull12 pull12 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull14 pull14 vss pull13 pull13 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull15 pull15 vss pull14 pull14 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull16 pull16 vss pull15 pull15 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull17 pull17 vss pull16 pull16 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull18 pull18 vss pull17 pull17 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull19 pull19 vss pull18 pull18 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull20 pull20 vss pull19 pull19 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull21 pull21 vss pull20 pull20 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull22 pull22 vss pull21 pull21 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull23 pull23 vss pull22 pull22 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull24 pull24 vss pull23 pull23 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull25 pull25 vss pull24 pull24 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull26 pull26 vss pull25 pull25 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull27 pull27 vss pull26 pull26 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull28 pull28 vss pull27 pull27 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull29 pull29 vss pull28 pull28 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpull30 kick vss pull29 pull29 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* sense: five core units out-sink the pull-up more than tenfold and hold kick within a few mV of vss, since every mV on kick raises what xst1 leaks from vgp, and with it the core current at ff_hot
 xks kick vgn vss vss sg13_lv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xst1 vgp kick st vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xst2 st bias_en vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
