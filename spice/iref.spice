@@ -32,7 +32,7 @@ xoffn vgn enb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd
 * start-up: kick pulls vgp down until the sense holds it low
 * pull-up: thirty 0.15u/10u pmos in series for a few tens of nA, core running or not, because at zero current the sense leaks more than an off pmos supplies
 * gates on vss, since this much oxide at a full volt tunnels nanoamperes, which on vgn would move the core current
-* one well per pmos on its source, so the stack conducts from one threshold of supply and kick is high before the core has headroom on a ramp
+* one well per pmos on its source: with the wells on vdda, ngspice stopped with a timestep too small in some mismatch runs of the startup bench as the branch acted on a supply ramp
 * with vgn held at vss while disabled, the same stack precharges kick
 xpull1 pull1 vss vdda vdda sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpull2 pull2 vss pull1 pull1 sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
