@@ -99,7 +99,11 @@ ff_hot      32.2         3.9 mV      0.99 V        18.8             149.4
 =========== ============ =========== ============= ================ =============
 
 With the leakage pull-up iref's own current was 78.4, 61.4 and 121.7 nA in the same operating points. With
-``bias_en`` low the pull-up draws only the tunnelling of its gates and what the sense leaks.
+``bias_en`` low the pull-up draws only the tunnelling of its gates and what the sense leaks. The supply bench at tt
+read 1.2055 uA active against 1.1820 uA with the leakage pull-up, and 1.641 nA asleep with either
+(``signoff sim signoff/sukfe.toml supply --corner tt``, schematic). The sleep bench at ff_hot read 43.58 nA in all
+with either, since the header cuts vdda in power-down (``signoff sim benches/blocks/sleep.toml sleep --corner
+ff_hot``, schematic).
 
 Start-up times
 --------------
