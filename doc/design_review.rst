@@ -219,13 +219,13 @@ the fourth.
    * - U5
      - The startup bench passes with the start-up branch cut, because vdda ramps with bias_en.
      - moderate
-     - The startup bench enables a copy from the disable switches' rails with vdda settled, and repeats its five held states with vdda and ``bias_en`` up, each judged 488 us (16 clk32k cycles) after release. The core starts from its own leakage within 366 us at ss_cold, so a reference with its start-up branch cut still passes (doc/notes/iref.rst).
+     - The startup bench enables a copy from the disable switches' rails with vdda settled, and repeats its five held states with vdda and ``bias_en`` up, each judged 488 us (16 clk32k cycles) after release. From zero current with ``bias_en`` already high the branch did not act at tt and ss_cold, because kick was held up by leakage alone. kick now has a real pull-up, and the intact reference starts from every held state within 0.27 us (doc/failures/iref-startup-held.rst). The core still starts from its own leakage within 375 us at ss_cold, so a reference with its start-up branch cut still passes (doc/notes/iref.rst).
      - startup at every corner in signoff/sukfe.toml, with the cut branch planted as the fault ``iref_startup_cut`` (tests/faults/iref_startup_cut.patch), which it does not catch. Listed as ``startup-branch`` and ``sukfe:faults:iref_startup_cut`` in signoff/pending.
    * - U6
      - No detection figure includes the chain's own noise, because devices are silent in transient.
      - serious
-     - Not built yet: the model's long records are to carry the chain's input noise.
-     - Listed as ``model-bench`` in signoff/pending.
+     - Partly built. The Verilog-A model (model/sukfe.va) and its bench give model_gain at every corner, but the long records that are to carry the chain's input noise are not built (doc/notes/model.rst).
+     - The model bench in signoff/sukfe.toml, with the planted chain fault ``chain_bpf_one_input``. The records are listed as ``model-bench`` in signoff/pending.
    * - V1
      - A servo settled during fast-settle learns the offsets, not ΔI, and returns picoamperes at release.
      - serious
