@@ -82,20 +82,20 @@ ss_cold     1.253        not run      0.790        not run      305
 ff_hot      7.80         7.79         2.706        2.697        497
 ==========  ===========  ===========  ===========  ===========  ========
 
-With the design as it stands (kit-cell aon with its clock gate, the vdda clamp, the stepped clock and the shared
-transient settings of ``benches/wakeup.inc``) the same bench reads, from
-``signoff sim signoff/sukfe.toml detect wake supply --corner tt,ss_cold,ff_hot`` (schematic, nine runs sharing the
-machine):
+With the design as it stands (kit-cell aon with its clock gate, the vdda clamp, the stepped clock, the shared
+transient settings of ``benches/wakeup.inc`` and the reference's start-up pull-up) the same bench reads, in the CI
+run of commit 68c0b29 (schematic, ss_cold not run there):
 
 ==========  ===========  ===========  ==========
 Corner      asleep (nA)  active (uA)  wall (s)
 ==========  ===========  ===========  ==========
-tt          1.466        1.181        485
-ss_cold     0.555        0.790        436
-ff_hot      37.98        2.758        436
+tt          1.641        1.206        485
+ff_hot      43.58        2.794
 ==========  ===========  ===========  ==========
 
-Both figures stay within 0.4 % of the tighter run. The CPU times vary with the load on the machine (412 s and
+An earlier run of the same bench at all three corners, on an earlier build,
+read 1.466, 0.555 and 37.98 nA asleep and 1.181, 0.790 and 2.758 uA active at tt, ss_cold and ff_hot (``signoff sim
+signoff/sukfe.toml detect wake supply --corner tt,ss_cold,ff_hot``, schematic), within 0.4 % of the tighter run. The CPU times vary with the load on the machine (412 s and
 423 s at tt and ff_hot in an earlier run with a 10 us print step). With reltol 1e-3 the run at tt stopped with a
 timestep too small 0.1 ms after ``en``, and the sleep bench cut to 0.4 ms at tt (runs not committed) gave 2.46 nA
 with reltol 1e-3, chgtol=1e-16 and trtol=1 against 4.12 nA with the tighter settings, so reltol 1e-4 with the

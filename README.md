@@ -2,7 +2,7 @@
 
 sukfe is an ECG front-end macro for a wearable patch chip on IHP SG13G2. It takes one electrode pair, amplifies it by 46 dB (40 dB with `gain` low) over 0.5 to 150 Hz, compares the result with a pin-set threshold at every 512 Hz strobe and reports the decision on `qrs`. It runs from 1.08 to 1.32 V at 0 to 70 °C on sg13_lv devices, and is settled 4 ms after `en` rises. Everything except a few always-on gates and two synchroniser flip-flops sits behind a supply header.
 
-Every analog block is a hand-written SPICE subcircuit under spice/, the sequencer is SystemVerilog (rtl/seq.sv), and the whole chain runs in ngspice with the sequencer in Icarus through d_cosim. The low-noise stage is drawn by a KLayout script (layout/lna.py) and signed off with its extracted netlist in signoff/lna.toml. The chain benches still simulate schematics with estimated wire loads, because with the drawn stage the detection rows fail: the stage ramps on femtoampere differences between its summing nodes, which its exactly symmetric schematic does not have (doc/notes/lna.rst).
+Every analog block is a hand-written SPICE subcircuit under spice/, the sequencer is SystemVerilog (rtl/seq.sv), and the whole chain runs in ngspice with the sequencer in Icarus through d_cosim. The low-noise stage is drawn by a KLayout script (layout/lna.py) and signed off with its extracted netlist in signoff/lna.toml. The chain benches still simulate schematics with estimated wire loads, because with the drawn stage the detection rows fail: the stage ramps on femtoampere differences between its summing nodes, which its exactly symmetric schematic does not have (doc/notes/lna.rst). A Verilog-A model of the chain (model/sukfe.va), compiled by OpenVAF, takes its parameters from stage runs at each corner and is compared with the transistor chain by the model bench (doc/notes/model.rst).
 
 ## Block diagram
 
@@ -32,6 +32,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 | comp | spice/comp.spice | StrongARM latch and NAND set-reset latch that powers up reset |
 | seq | rtl/seq.sv | step counter with clock gate; taken through the kit's stock OpenROAD flow by flow/run.sh |
 | top | spice/sukfe.spice | the macro and its chain |
+| model | model/sukfe.va, python/sukfe/model.py, benches/model/ | behavioural chain of three stages, each a gain, one high-pass and one low-pass pole and a tanh output limit, with its parameters taken from transistor runs of each stage |
 
 Design notes and the failures met on the way are in doc/notes/ and doc/failures/, and the review findings with their tests in doc/design_review.rst.
 
@@ -41,7 +42,7 @@ The drawn low-noise stage (574.8 by 261.4 µm, `make layout-png`), with its capa
 
 ## Results
 
-Every analog figure of signoff/sukfe.toml below is from the schematic with estimated wire loads, the lna rows of signoff/lna.toml are from the extracted layout of the low-noise stage, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 on a fresh clone of commit d3de29e (`bash .ci/run`, which calls `make check`), whose figures equal those of the earlier run on 7f26ca9, except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
+Every analog figure of signoff/sukfe.toml below is from the schematic with estimated wire loads, the lna rows of signoff/lna.toml are from the extracted layout of the low-noise stage, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 on a fresh clone of commit 68c0b29 (`bash .ci/run`, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corner | Source | Met |
 |---|---|---|---|---|---|
@@ -53,18 +54,18 @@ Every analog figure of signoff/sukfe.toml below is from the schematic with estim
 | band_low | at most 0.5 Hz | 0.121 Hz (0.012 at tt, 0.003 at ss_cold) | ff_hot | schematic | met |
 | band_high | at least 150 Hz | 188 Hz (636 greatest) | ss_cold | schematic | met |
 | noise | at most 5 uVrms | 57.8 uVrms (53.5 at tt, 52.7 at ss_cold); out of reach after three recorded attempts | ff_hot | schematic | no |
-| cmrr | at least 60 dB, every sample | 67.15 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` on commit 1f05ae1's circuit), tt reads at least 67.15 dB, ss_cold 62.91 dB and ff_hot 62.27 dB, every sample met | tt, 30 samples | schematic | met at tt |
-| supply_active | at most 4.2 uA | 1.18 uA, with clk32k running through 33 periods of the window | tt | schematic | met |
+| cmrr | at least 60 dB, every sample | 66.46 dB, all 30 samples give a figure. Outside CI (`signoff sim signoff/sukfe.toml cmrr --corner tt,ss_cold,ff_hot --samples 30` on commit 1f05ae1's circuit), tt reads at least 67.15 dB, ss_cold 62.91 dB and ff_hot 62.27 dB, every sample met | tt, 30 samples | schematic | met at tt |
+| supply_active | at most 4.2 uA | 1.21 uA, with clk32k running through 33 periods of the window | tt | schematic | met |
 | supply_sleep | at most 50 nA | 43.58 nA. Outside CI, the sleep bench (`signoff sim benches/blocks/sleep.toml sleep --corner ff_hot`) puts 40.89 nA of it in aon, over aon's 15 nA share (aon-sleep-share), and the power-on reset's own bench reads 1.46 nA | ff_hot | schematic | met |
 | pm_lna | at least 55 deg | 97.7 deg | ss_cold | schematic | met |
 | pm_lna_cm | at least 55 deg | 89.0 deg | ff_hot | schematic | met |
 | pm_bpf | at least 55 deg | 94.4 deg | ss_cold | schematic | met |
 | pm_pga | at least 55 deg | 89.1 deg | ff_hot | schematic | met |
-| startup | at most 0 failed starts | 0, from eleven held states, six of them with vdda already up | all three | schematic | met |
-| lna: pm_lna_cm | at least 55 deg, extracted | 86.4 deg (88.8 at tt, 90.4 at ss_cold); drc, lvs and pex pass and the planted layout fault is caught | ff_hot | extracted layout | met |
-| model_gain | at most 0.5 dB | not measured: no model yet |  |  | not measured |
-| qrs_sensitivity (stretch) | at least 99 % | not measured: no model yet |  |  | not measured |
-| thd (stretch) | at most 1 % | not measured: no model yet |  |  | not measured |
+| startup | at most 0 failed starts | 0, from eleven held states, six of them with vdda already up; the planted cut of the start-up branch is not caught (startup-branch) | all three | schematic | met |
+| lna: pm_lna_cm | at least 55 deg, extracted | 86.5 deg (88.7 at tt, 90.5 at ss_cold); drc, lvs and pex pass and the planted layout fault is caught | ff_hot | extracted layout | met |
+| model_gain | at most 0.5 dB | 0.045 dB (0.0005 at tt, 0.008 at ss_cold); the planted chain fault reads about 75 dB and is caught | ff_hot | model against the schematic | met |
+| qrs_sensitivity (stretch) | at least 99 % | not measured: the long model records are not built (model-bench) |  |  | not measured |
+| thd (stretch) | at most 1 % | not measured: the long model records are not built (model-bench) |  |  | not measured |
 | logic_bench | at most 0 failed checks | 0 | none (Icarus) | RTL with the kit's cell models | met |
 | logic_reset | at most 0 unknown outputs | 0, from unknown and from all ones | none (Icarus) | RTL with the kit's cell models | met |
 | flow_routing | at most 0 violations | 0 | routed by the stock flow | seq's routed layout | met |
@@ -101,30 +102,32 @@ make trace      # ngspice preload that reports far-off Newton iterates and the f
 make layout     # draws the low-noise stage into build/gds/lna.gds; make layout-png renders doc/lna_layout.png
 make extracted  # extracts it and names the netlist after the schematic for the chain benches (python/sukfe/extracted.py)
 make wiring     # summing-node capacitances of the extracted stage and their mirror match (layout/wiring.py)
+signoff sim signoff/sukfe.toml model --corner tt   # the model against the transistor chain at 10 Hz
 ```
 
 `make check` ends with the verdict of the last `signoff run`, and stops at the first configuration whose verdict is SIGNOFF FAIL. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not yet met with its figure and reason, and every part not yet built.
 
 ## Run times
 
-The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 7f26ca9 with an empty HOME) took 1408 s wall (23 min 28 s) and 8,045 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that run, from the times of its deck and log files, with the other runs sharing the machine, beside the same figure from the CI run of 6a6ff78. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
+The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 68c0b29 with an empty HOME) took 1552 s wall (25 min 52 s) and 8,777 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that run, from the times of its deck and log files, with the other runs sharing the machine, beside the same figure from the CI run of 7f26ca9. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
 
-| Bench | Runs at tt | Wall time at tt, 7f26ca9 | Wall time at tt, 6a6ff78 | Budget at tt |
+| Bench | Runs at tt | Wall time at tt, 68c0b29 | Wall time at tt, 7f26ca9 | Budget at tt |
 |---|---|---|---|---|
-| detect | 1 | 1356 s (1260 s at ss_cold) | 1344 s | 500 s |
-| wake | 1 | 416 s (385 s at ss_cold) | 403 s | 150 s |
-| ac | 1 | 37 s | 39 s | 30 s |
-| noise | 1 | 33 s | 33 s | 30 s |
-| cmrr | 30 mismatch samples | 332 s in all | 678 s in all | 300 s |
-| supply | 1 | 501 s | 457 s | 120 s |
-| loops | 1 | 173 s | 180 s | 60 s |
-| startup | 1 | 5 s | 3 s | 10 s |
-| por_10us, por_1ms, por_10ms | 1 each | 67 s, 14 s, 62 s | 70 s, 14 s, 61 s | |
-| faults (startup at three corners for two iref faults, and logic, patched) | 7 | 10 s in all | 4 s in all | |
-| lna_loop (signoff/lna.toml, extracted layout) | 1 | 23 s (25 s at ss_cold, 21 s at ff_hot) | 20 s on the schematic | |
-| drc, lvs, pex of the low-noise layout (signoff/lna.toml) | 1 each | 7 s, 2 s, 2 s | not drawn | |
+| detect | 1 | 1355 s | 1356 s | 500 s |
+| wake | 1 | 421 s | 416 s | 150 s |
+| ac | 1 | 39 s | 37 s | 30 s |
+| noise | 1 | 40 s | 33 s | 30 s |
+| cmrr | 30 mismatch samples | 320 s in all | 332 s in all | 300 s |
+| supply | 1 | 485 s | 501 s | 120 s |
+| loops | 1 | 205 s | 173 s | 60 s |
+| startup | 1 | 10 s | 5 s | 10 s |
+| model | 1 | 70 s (72.7 s of CPU by its own count, 71.8 s at ss_cold and ff_hot) | not built | 200 s |
+| por_10us, por_1ms, por_10ms | 1 each | 66 s, 14 s, 58 s | 67 s, 14 s, 62 s | |
+| faults (startup at three corners for two iref faults, model at three corners for the chain fault, and logic, patched) | 10 | 140 s in all | 10 s in all, without the model | |
+| lna_loop (signoff/lna.toml, extracted layout) | 1 | 29 s for the three corners | 23 s at tt alone | |
+| drc, lvs, pex of the low-noise layout (signoff/lna.toml) | 1 each | 7 s, 2 s, 2 s | 7 s, 2 s, 2 s | |
 
-The startup bench now holds eleven states in two transients, and the cmrr samples shared the machine with fewer other runs than in the earlier run. The later CI run on d3de29e took 1380 s wall and 8,275 s CPU with the same figures. The whole CI is still over its 7,200 s of CPU while within its 30 minutes, which stands in signoff/pending as ci-budget. The chain benches simulate the low-noise schematic, so the drawn stage adds only the lna configuration's runs; the CI run of 1748e00, with the drawn stage in every chain bench, took 1391 s wall and 8,079 s CPU (doc/notes/lna.rst).
+The startup bench doubled because each copy's start-up pull-up is a stack of thirty devices (doc/notes/iref.rst). The whole CI is over its 7,200 s of CPU while within its 30 minutes, which stands in signoff/pending as ci-budget. The chain benches simulate the low-noise schematic, so the drawn stage adds only the lna configuration's runs; the CI run of 1748e00, with the drawn stage in every chain bench, took 1391 s wall and 8,079 s CPU (doc/notes/lna.rst).
 
 ## Runs outside CI
 
@@ -137,6 +140,7 @@ The startup bench now holds eleven states in two transients, and the cmrr sample
 | gain switched while awake | `signoff sim benches/blocks/gain_switch.toml gain_switch --corner tt,ss_cold` | aout within 4.59 mV (tt) and 3.68 mV (ss_cold) of vcm from 4 to 50 ms after each switch, against 20 mV (commit cc0f192); the earlier tie of the switched half to vss read 563.6 mV at tt | schematic |
 | detection with the gain switched on the first R peak | `signoff sim benches/blocks/gain_switch.toml detect_switch detect_code2 --corner tt` | 1 error with threshold code 3 kept (the second R-wave, 47.3 mV at 40 dB, under the code's 56 mV, commit cc0f192); 0 errors with the code moved to 2 at the switch (commit 5e24a89) | schematic |
 | low-noise layout, summing-node wiring | `make wiring` | capacitance to nets that do not follow the common mode 161.83 and 161.85 fF on sump and sumn, to the own and the other feedback port within 0.07 fF, mirrored pairs within 2.4 fF (the inputs) | extracted layout |
+| current reference from its held states | the decks of `signoff sim signoff/sukfe.toml startup` run by ngspice alone with a crossing measure added, and on a copy with the start-up branch cut | 25 nA reached 0.16 to 0.27 us after release from zero current with `bias_en` already high, and 0.020 to 0.027 us from the disable switches\' rails, at every corner and crossing; the cut copy needs 22.5, 250.5 and 2.9 us from zero current and 30.4, 374.9 and 3.2 us from the rails at tt, ss_cold and ff_hot, inside the 488 us judged (startup-branch, doc/notes/iref.rst) | schematic |
 | chain drift over the ECG record, drawn stage | `signoff sim benches/blocks/drift.toml drift --corner tt`, and copies at ss_cold | low-noise output difference +7.4 mV and aout +59 mV from 0.4 to 0.5 s at tt; +14.2 mV at ss_cold, where the schematic reads −0.02 mV and three of its mismatch samples +47.5 to +60.5 mV (lna-layout, lna-mismatch) | low-noise stage extracted |
 | cmrr with the drawn low-noise stage | the cmrr command above with lna listed as a drawn cell in signoff/sukfe.toml (commit 87872fc) | least 66.92, 62.85 and 62.11 dB, all 90 samples met | low-noise stage extracted |
 | low-noise stage over mismatch, drawn | `signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30` | the plain op lands on the stage's upper dc solution in every sample (summing nodes at 0.661 V); lower corner 0.196 to 6.03 Hz, ΔI sigma 26 fA (lna-mismatch, commit e4a1455, and the same on the rearranged capacitor array) | extracted layout |
