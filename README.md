@@ -140,7 +140,7 @@ The startup bench doubled because each copy's start-up pull-up is a stack of thi
 | gain switched while awake | `signoff sim benches/blocks/gain_switch.toml gain_switch --corner tt,ss_cold` | aout within 4.59 mV (tt) and 3.68 mV (ss_cold) of vcm from 4 to 50 ms after each switch, against 20 mV (commit cc0f192); the earlier tie of the switched half to vss read 563.6 mV at tt | schematic |
 | detection with the gain switched on the first R peak | `signoff sim benches/blocks/gain_switch.toml detect_switch detect_code2 --corner tt` | 1 error with threshold code 3 kept (the second R-wave, 47.3 mV at 40 dB, under the code's 56 mV, commit cc0f192); 0 errors with the code moved to 2 at the switch (commit 5e24a89) | schematic |
 | low-noise layout, summing-node wiring | `make wiring` | capacitance to nets that do not follow the common mode 161.83 and 161.85 fF on sump and sumn, to the own and the other feedback port within 0.07 fF, mirrored pairs within 2.4 fF (the inputs) | extracted layout |
-| current reference from its held states | the decks of `signoff sim signoff/sukfe.toml startup` run by ngspice alone with a crossing measure added, and on a copy with the start-up branch cut | 25 nA reached 0.16 to 0.27 us after release from zero current with `bias_en` already high, and 0.020 to 0.027 us from the disable switches\' rails, at every corner and crossing; the cut copy needs 22.5, 250.5 and 2.9 us from zero current and 30.4, 374.9 and 3.2 us from the rails at tt, ss_cold and ff_hot, inside the 488 us judged (startup-branch, doc/notes/iref.rst) | schematic |
+| current reference from its held states | the decks of `signoff sim signoff/sukfe.toml startup` run by ngspice alone with a crossing measure added, and on a copy with the start-up branch cut | 25 nA reached 0.16 to 0.27 us after release from zero current with `bias_en` already high, and 0.020 to 0.027 us from the disable switches' rails, at every corner and crossing; the cut copy needs 22.5, 250.5 and 2.9 us from zero current and 30.4, 374.9 and 3.2 us from the rails at tt, ss_cold and ff_hot, inside the 488 us judged (startup-branch, doc/notes/iref.rst) | schematic |
 | chain drift over the ECG record, drawn stage | `signoff sim benches/blocks/drift.toml drift --corner tt`, and copies at ss_cold | low-noise output difference +7.4 mV and aout +59 mV from 0.4 to 0.5 s at tt; +14.2 mV at ss_cold, where the schematic reads −0.02 mV and three of its mismatch samples +47.5 to +60.5 mV (lna-layout, lna-mismatch) | low-noise stage extracted |
 | cmrr with the drawn low-noise stage | the cmrr command above with lna listed as a drawn cell in signoff/sukfe.toml (commit 87872fc) | least 66.92, 62.85 and 62.11 dB, all 90 samples met | low-noise stage extracted |
 | low-noise stage over mismatch, drawn | `signoff sim benches/blocks/lna_mismatch_drawn.toml lna_op --corner ff_hot --samples 30` | the plain op lands on the stage's upper dc solution in every sample (summing nodes at 0.661 V); lower corner 0.196 to 6.03 Hz, ΔI sigma 26 fA (lna-mismatch, commit e4a1455, and the same on the rearranged capacitor array) | extracted layout |
