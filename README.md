@@ -34,7 +34,7 @@ Every analog block is a hand-written SPICE subcircuit under spice/, the sequence
 | top | spice/sukfe.spice | the macro and its chain |
 | model | model/sukfe.va, python/sukfe/model.py, benches/model/ | behavioural chain of three stages, each a gain, one high-pass and one low-pass pole and a tanh output limit, with its parameters taken from transistor runs of each stage |
 
-Design notes and the failures met on the way are in doc/notes/ and doc/failures/, and the review findings with their tests in doc/design_review.rst.
+The datasheet is doc/datasheet.rst. Design notes and the failures met on the way are in doc/notes/ and doc/failures/, and the review findings with their tests in doc/design_review.rst.
 
 The drawn low-noise stage (574.8 by 261.4 µm, `make layout-png`), with its capacitor array above and its transistors on both sides of one routing channel below:
 
