@@ -3,7 +3,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/sukfe.toml
 CONFIGS := signoff/sukfe.toml signoff/lna.toml
 
-.PHONY: all rtl logic cases netlists layout layout-png extracted wiring test check demo crossings trace clean
+.PHONY: all rtl logic cases netlists layout layout-png extracted wiring test check demo curves crossings trace clean
 
 all: netlists rtl cases layout extracted
 
@@ -107,6 +107,12 @@ test:
 
 check: all test
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# datasheet curves from the runs of a signoff run or sim of signoff/sukfe.toml at tt, ss_cold and ff_hot
+RUNS ?= build/signoff/sukfe/spec
+curves:
+	PYTHONPATH=python $(PYTHON) -m sukfe.curves $(RUNS) doc
+	PYTHONPATH=python $(PYTHON) -m sukfe.plot $(RUNS)/detect/tt/detect.dat tests/cases/ecg.inc doc/detect_tt.png
 
 demo: all
 	signoff sim $(CONFIG) detect --corner tt

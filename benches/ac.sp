@@ -18,6 +18,7 @@ set num_threads=1
 optran 0 0 0 1u 12m 0
 save aout vcm vdda xdut.xlna.sump xdut.xlna.sumn xdut.xlna.xota.tail
 ac dec 20 1e-6 10k
+wrdata ac.dat vdb(aout)
 meas ac gain_10hz_db find vdb(aout) at=10
 meas ac phase_10hz_rad find vp(aout) at=10
 let corner_db = gain_10hz_db - 3

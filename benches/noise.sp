@@ -9,6 +9,8 @@ set num_threads=1
 * transient op as in ac.sp, linearised 10.5 ms after the low-noise release, for the same reasons
 optran 0 0 0 1u 12m 0
 noise v(aout, vcm) vecg dec 20 0.5 150 1
+setplot noise1
+wrdata noise.dat inoise_spectrum
 setplot noise2
 let input_uvrms = 1e6 * inoise_total
 let output_uvrms = 1e6 * onoise_total

@@ -14,6 +14,7 @@ set num_threads=1
 save v(aout) v(vcm)
 run
 let offset = v(aout) - v(vcm)
+wrdata wake.dat offset
 meas tran above max offset from=4.1m to=50.1m
 meas tran below min offset from=4.1m to=50.1m
 * larger of the two excursions
