@@ -5,6 +5,8 @@ import math
 import random
 from pathlib import Path
 
+import numpy
+
 # wave, delay from the R peak (s), amplitude relative to R, width (s)
 WAVES = (
     ("p", -0.120, 0.20, 0.020),
@@ -42,6 +44,27 @@ def record(seed, duration=0.6, step=0.5e-3, r_amplitude=0.5e-3, rate_bpm=150, no
     times = [k * step for k in range(count + 1)]
     values = [sample(t, peaks, r_amplitude) + rng.gauss(0.0, noise) for t in times]
     return times, values, peaks
+
+
+def waveform(times, peaks, r_amplitude):
+    """The same beats as sample(), on an array of times, each wave summed only within six widths of its centre."""
+    times = numpy.asarray(times, dtype=float)
+    total = numpy.zeros_like(times)
+    for peak in peaks:
+        for _, delay, amplitude, width in WAVES:
+            centre = peak + delay
+            low, high = numpy.searchsorted(times, [centre - 6 * width, centre + 6 * width])
+            total[low:high] += amplitude * numpy.exp(-0.5 * ((times[low:high] - centre) / width) ** 2)
+    return r_amplitude * total
+
+
+def wandering_record(seed, duration=60.0, rate=2000.0, r_amplitude=0.3e-3, rate_bpm=150,
+                     wander_amplitude=300e-6, wander_hz=0.3):
+    """Times, voltages and R peaks of a noiseless record on a uniform grid, with a sine for the baseline wander."""
+    peaks = r_peaks(seed, duration, rate_bpm)
+    times = numpy.arange(round(duration * rate) + 1) / rate
+    wander = wander_amplitude * numpy.sin(2 * math.pi * wander_hz * times)
+    return times, waveform(times, peaks, r_amplitude) + wander, peaks
 
 
 def write(path, seed, **options):

@@ -6,12 +6,25 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy
+
+from . import detect, ecg
+
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS = {"lna": "spice/lna.spice", "bpf": "spice/bpf.spice", "pga": "spice/pga.spice", "chain": "spice/sukfe.spice"}
 STAGES = ("lna", "bpf", "pga")
 MIDBAND_HZ = 10.0
 # the ac bench's transient op: one analysis follows it in each deck
 TRANSIENT_OP = "optran 0 0 0 1u 12m 0"
+NOISE_BAND_HZ = (0.01, 1e3)
+RECORD_RATE_HZ = 2000.0
+RECORD_S = 60.0
+SAMPLE_HZ = 512.0
+CODES = 64
+NOISE_SEED = 11
+ECG_SEED = 1
+SINE_HZ = 10.0
+SINE_PP_V = 1e-3
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|Unable to open|^Too (few|many) parameters")
 
@@ -61,23 +74,48 @@ def deck(title, header, netlist, body, control):
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
-def model_deck(osdi, parameters, vcm):
+def model_circuit(osdi, parameters, vcm, sources, analysis):
     values = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
     return "\n".join([
         "sukfe model at the extracted parameters",
         f".model chain_model sukfe {values}",
         f"vcm vcm 0 {vcm}",
-        "vinp inp vcm dc 0 ac 0.5",
-        "vinn inn vcm dc 0 ac -0.5",
+        *sources,
         "nchain inp inn vcm aout chain_model",
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",
-        "ac dec 20 1e-6 10k",
-        "wrdata model_ac.dat v(aout)",
+        *analysis,
         ".endc",
         ".end",
         ""])
+
+
+def model_deck(osdi, parameters, vcm):
+    return model_circuit(osdi, parameters, vcm, ["vinp inp vcm dc 0 ac 0.5", "vinn inn vcm dc 0 ac -0.5"],
+                         ["ac dec 20 1e-6 10k", "wrdata model_ac.dat v(aout)"])
+
+
+def record_deck(osdi, parameters, vcm, source, name, stop):
+    """The model driven between inp and inn by a record file, with steps of a fifth of the record's sample interval.
+
+    The record is read by XSPICE's filesource, which interpolates linearly between its points as a pwl source does.
+    An inline pwl of 120,001 points took 33 s of CPU for the 60 s record, since ngspice searches it from its first
+    point at every step, and filesource took 2.5 s."""
+    step = 0.2 / RECORD_RATE_HZ
+    return model_circuit(osdi, parameters, vcm, [
+        "vinn inn vcm 0",
+        "arecord %vd([inp inn]) record",
+        f'.model record filesource (file="{source}" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 '
+        "timerelative=false amplstep=false)"],
+        [f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", f"wrdata {name}.dat v(aout)"])
+
+
+def sine_deck(osdi, parameters, vcm, name, stop, step=10e-6):
+    amplitude = SINE_PP_V / 4
+    return model_circuit(osdi, parameters, vcm, [f"vinp inp vcm sin(0 {amplitude:.6g} {SINE_HZ:g})",
+                                                 f"vinn inn vcm sin(0 {-amplitude:.6g} {SINE_HZ:g})"],
+                         [f"tran {step:.6g} {stop:.9g} 0 {step:.6g}", f"wrdata {name}.dat v(aout)"])
 
 
 # running
@@ -198,6 +236,86 @@ def output_limit(output, rest):
     return min(high, low)
 
 
+# records
+
+def shaped_noise(frequency, density, count, rate, seed):
+    """Seeded Gaussian noise whose one-sided density follows density (V/rtHz), interpolated on log axes.
+
+    White noise of unit variance at rate has a one-sided density of 2 / rate, so each bin is scaled by
+    density * sqrt(rate / 2). Below the lowest frequency the density is held, and the dc bin is zero."""
+    frequency, density = numpy.asarray(frequency, dtype=float), numpy.asarray(density, dtype=float)
+    if len(frequency) < 2 or not (numpy.all(numpy.isfinite(density)) and numpy.all(density > 0)):
+        raise ModelError("the noise density is missing, not finite or not positive")
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise ModelError("the noise frequencies do not rise")
+    if frequency[0] > 0.05 or frequency[-1] < rate / 2 * (1 - 1e-9):
+        raise ModelError(f"the noise density covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                         f"not 0.05 Hz to {rate / 2:g} Hz")
+    white = numpy.random.default_rng(seed).standard_normal(count)
+    bins = numpy.fft.rfftfreq(count, 1 / rate)
+    target = numpy.exp(numpy.interp(numpy.log(numpy.maximum(bins, frequency[0])), numpy.log(frequency),
+                                    numpy.log(density)))
+    target[0] = 0
+    return numpy.fft.irfft(numpy.fft.rfft(white) * target * math.sqrt(rate / 2), count)
+
+
+def write_record(path, times, values):
+    numpy.savetxt(path, numpy.column_stack([times, values]), fmt="%.9g")
+
+
+def threshold_code(r_amplitude, gain, vdd):
+    """Highest code whose threshold, code * vdd / 64 above vcm, lies below half the R-wave's peak at aout,
+    taken as the R-wave's amplitude times the gain at 10 Hz."""
+    half = 0.5 * r_amplitude * abs(gain)
+    codes = [code for code in range(CODES) if code * vdd / CODES < half]
+    if not codes:
+        raise ModelError("no threshold code lies below half the R-wave's peak")
+    return max(codes)
+
+
+def sampled_decisions(time, aout, vcm, threshold, rate=SAMPLE_HZ):
+    """Times of the samples at rate within the run and whether aout stands above the threshold at each."""
+    time, aout = numpy.asarray(time, dtype=float), numpy.asarray(aout, dtype=float)
+    if len(time) < 2 or numpy.any(numpy.diff(time) < 0) or not numpy.all(numpy.isfinite(aout)):
+        raise ModelError("the output is missing, out of order or not finite")
+    samples = numpy.arange(math.floor(time[-1] * rate) + 1) / rate
+    samples = samples[samples >= time[0]]
+    return samples, numpy.interp(samples, time, aout) - vcm > threshold
+
+
+def record_score(peaks, found, duration):
+    """Detected share of R-waves in % and false runs per minute.
+
+    A run belongs to the nearest R peak when its first decision lies within detect.ASSOCIATION_S of it, as in the
+    detection bench, and an R-wave with such a run is detected. A run that belongs to no R peak is false."""
+    if not peaks:
+        raise ModelError("no R peaks")
+    detected, false = set(), 0
+    for first, _ in found:
+        distances = [abs(first - peak) for peak in peaks]
+        nearest = int(numpy.argmin(distances))
+        if distances[nearest] <= detect.ASSOCIATION_S:
+            detected.add(nearest)
+        else:
+            false += 1
+    return 100 * len(detected) / len(peaks), false * 60 / duration
+
+
+def harmonic_distortion(time, output, frequency, harmonics=10):
+    """THD in % from the FFT of a whole number of periods, sampled uniformly."""
+    time, output = numpy.asarray(time, dtype=float), numpy.asarray(output, dtype=float)
+    if len(time) < 4 * harmonics or not numpy.all(numpy.isfinite(output)):
+        raise ModelError("too few or non-finite samples for the distortion")
+    periods = (time[-1] - time[0] + (time[1] - time[0])) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise ModelError(f"the samples span {periods:.6g} periods, not a whole number")
+    spectrum = numpy.abs(numpy.fft.rfft(output - numpy.mean(output)))
+    bins = [k * round(periods) for k in range(1, harmonics + 1) if k * round(periods) < len(spectrum)]
+    if len(bins) < 2 or spectrum[bins[0]] == 0:
+        raise ModelError("no fundamental or harmonics within the samples")
+    return 100 * math.sqrt(sum(spectrum[b] ** 2 for b in bins[1:])) / spectrum[bins[0]]
+
+
 # benches
 
 def with_sine(body, amplitudes, frequency=MIDBAND_HZ):
@@ -244,11 +362,48 @@ def chain_run(header, netlist, folder):
     return read_response(folder / "chain_ac.dat")
 
 
+def noise_run(header, netlist, folder):
+    """Input-referred density of the chain, with the settings and circuit of the noise bench, over NOISE_BAND_HZ."""
+    body = circuit(ROOT / "benches/noise.sp")
+    low, high = NOISE_BAND_HZ
+    run(folder, "chain_noise", deck("chain input noise", header, netlist, body,
+                                    [TRANSIENT_OP, f"noise v(aout, vcm) vecg dec 10 {low:g} {high:g}", "setplot noise1",
+                                     "wrdata inoise_spectrum.dat inoise_spectrum"]))
+    frequency, density = read_sweep(Path(folder) / "inoise_spectrum.dat")
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise ModelError(f"the noise run spans {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return frequency, density
+
+
 def model_run(folder, parameters, vcm, source=ROOT / "model/sukfe.va"):
     osdi = Path(folder) / "sukfe.osdi"
     compile_model(source, osdi)
     run(folder, "model_ac", model_deck(osdi, parameters, vcm))
     return read_response(Path(folder) / "model_ac.dat")
+
+
+def record_run(folder, parameters, vcm, vdd, noise, name, r_amplitude, code):
+    """Sensitivity and false runs per minute of the model on a noisy ECG record, sampled against the code's threshold."""
+    folder = Path(folder)
+    times, values, peaks = ecg.wandering_record(ECG_SEED, RECORD_S, RECORD_RATE_HZ, r_amplitude)
+    write_record(folder / f"{name}.txt", times, values + noise)
+    run(folder, name, record_deck(folder / "sukfe.osdi", parameters, vcm, f"{name}.txt", name, RECORD_S))
+    time, aout = read_sweep(folder / f"{name}.dat")
+    samples, high = sampled_decisions(time, aout, vcm, code * vdd / CODES)
+    return record_score(peaks, detect.runs(samples, high), RECORD_S)
+
+
+def sine_run(folder, parameters, vcm, settle=0.5, periods=10):
+    """THD of the model at a 1 mVpp sine, from a whole number of periods after the settling time."""
+    folder = Path(folder)
+    stop = settle + periods / SINE_HZ
+    run(folder, "model_sine", sine_deck(folder / "sukfe.osdi", parameters, vcm, "model_sine", stop))
+    time, aout = read_sweep(folder / "model_sine.dat")
+    rate = 200 * SINE_HZ * 10
+    samples = settle + numpy.arange(round(periods / SINE_HZ * rate)) / rate
+    if time[-1] < samples[-1]:
+        raise ModelError("the sine run ends before its last period")
+    return harmonic_distortion(samples, numpy.interp(samples, time, aout), SINE_HZ)
 
 
 def main(arguments=None):
@@ -269,6 +424,15 @@ def main(arguments=None):
         parameters, offsets = stage_runs(header, netlist, folder, options.vdd, options.vcm)
         transistor = gain_at(*chain_run(header, netlist, folder))
         model = gain_at(*model_run(folder, parameters, options.vcm))
+
+        frequency, density = noise_run(header, netlist, folder)
+        count = round(RECORD_S * RECORD_RATE_HZ) + 1
+        noise = shaped_noise(frequency, density, count, RECORD_RATE_HZ, NOISE_SEED)
+        code = threshold_code(0.3e-3, model, options.vdd)
+        sensitivity, false_runs = record_run(folder, parameters, options.vcm, options.vdd, noise, "record_03", 0.3e-3, code)
+        sensitivity_05, false_runs_05 = record_run(folder, parameters, options.vcm, options.vdd, noise, "record_05",
+                                                   0.5e-3, 3)
+        thd = sine_run(folder, parameters, options.vcm)
     except (ModelError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -276,7 +440,12 @@ def main(arguments=None):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {"gain_error_db": abs(decibels(model) - decibels(transistor)),
                "transistor_gain_db": decibels(transistor), "model_gain_db": decibels(model),
-               **parameters, **offsets, "cpu_s": used.ru_utime + used.ru_stime}
+               **parameters, **offsets,
+               "sensitivity_pct": sensitivity, "false_runs_per_min": false_runs, "threshold_code": code,
+               "sensitivity_05_pct": sensitivity_05, "false_runs_05_per_min": false_runs_05, "thd_pct": thd,
+               "record_noise_uvrms": 1e6 * float(numpy.std(noise)),
+               "density_1hz_nv": 1e9 * float(numpy.exp(numpy.interp(0.0, numpy.log(frequency), numpy.log(density)))),
+               "cpu_s": used.ru_utime + used.ru_stime}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
