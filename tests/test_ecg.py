@@ -39,3 +39,17 @@ def test_file_without_peaks_fails(tmp_path):
     path.write_text("vecg ecgp ecgn 0\n")
     with pytest.raises(ValueError):
         ecg.read_peaks(path)
+
+
+def test_waveform_matches_the_sampled_beats():
+    times, values, peaks = ecg.record(2, noise=0.0)
+    assert ecg.waveform(times, peaks, 0.5e-3) == pytest.approx(values, abs=1e-10)
+
+
+def test_wandering_record_holds_the_beats_and_the_wander():
+    times, values, peaks = ecg.wandering_record(1, r_amplitude=0.0)
+    assert len(times) == 120001 and times[1] == pytest.approx(0.5e-3)
+    assert len(peaks) == 150
+    assert max(values) == pytest.approx(300e-6, rel=1e-3)
+    again = ecg.wandering_record(1, r_amplitude=0.0)[1]
+    assert (values == again).all()
