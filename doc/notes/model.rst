@@ -65,10 +65,12 @@ It prints
      - the twelve parameters
    * - ``lna_op_offset_mv``, ``bpf_op_offset_mv``, ``pga_op_offset_mv``
      - each stage's output offset from its rest level at the operating point of its runs
+   * - ``sensitivity_pct`` … ``density_1hz_nv``
+     - the records' figures, listed under Records
    * - ``cpu_s``
      - CPU time of the ngspice and OpenVAF runs
 
-A failed simulation, compilation or parse, or a response without both corners, ends the bench with a non-zero exit.
+A failed simulation, compilation or parse, a response without both corners, a noise density that does not span 0.05 Hz to 1 kHz, or a record or sine run that ends early ends the bench with a non-zero exit.
 
 Figures
 -------
@@ -194,6 +196,107 @@ The lower corners agree within 5 %. The upper corner of the model misses the cha
      - 636.7
      - 501.8
 
+Records
+-------
+
+After the comparison of gains, the bench runs the model on long records that carry the chain's own input noise, because the transistor devices are silent in a transient run.
+
+The noise comes from a .noise run of the transistor chain with the circuit, electrodes and transient op of benches/noise.sp, 10 points a decade from 0.01 Hz to 1 kHz. Its input-referred density ``inoise_spectrum`` is written to inoise_spectrum.dat in the run folder and includes the input pair's flicker.
+Below about 0.1 Hz the density rises faster than flicker alone, 1.15 mV/√Hz at 0.01 Hz at tt, because it is the output noise divided by a gain that falls below the lower corner. The model's own high-pass poles take that part down again at aout, so the noise at aout follows the chain's wherever the two lower corners agree.
+
+The noise is 120,001 samples at 2 kHz from numpy's default generator at seed 11. The white samples are transformed, each bin is scaled by the density interpolated on log axes times √(f_s/2), with the density held below 0.01 Hz and the dc bin at zero, and the result is transformed back.
+tests/test_model.py checks on a 1/√f-and-white target that the averaged spectrum of such noise stays within 0.85 to 1.18 of the target amplitude in every octave from 0.05 Hz to 1 kHz, and that noise twice or half as large fails that check.
+
+Each record is the PQRST wave of sukfe.ecg at 150 beats/min (seed 1, 4 ms jitter, 150 R-waves in 60 s), plus a baseline wander of 300 µV at 0.3 Hz, plus the noise. The 300 mV electrode offset is left out.
+The record is written as a time and value file and read by XSPICE's filesource, which interpolates between the points as a pwl source does. An inline pwl of 120,001 points took 33 s of CPU in a 60 s run of the model, since ngspice searches it from its first point at every step, and filesource took 2.5 s.
+The model's transient runs for 60 s with steps of at most 0.1 ms.
+
+aout is sampled at 512 Hz from the transient by linear interpolation, and a decision is high when aout − vcm exceeds code · vdd/64.
+Runs of high decisions are scored as in the detection bench. A run belongs to the nearest R peak when its first decision lies within 0.1 s of it, and an R-wave that owns a run is detected. A run that belongs to no R peak is a false run.
+
+The threshold code for a record is the highest code whose threshold lies below half the R-wave's peak at aout, taken as the R-wave's amplitude times the model's gain at 10 Hz at 46 dB.
+For the 0.3 mV record this gives code 1 at every corner. The same model at tt without noise or wander peaks at 53.2 mV at aout, against the 58.1 mV of the rule, which still gives code 1.
+The 0.5 mV record uses code 3, the setting of the chain benches.
+
+The distortion run drives the model with a 10 Hz sine of 1 mVpp between inp and inn, without noise or wander, for 1.5 s with steps of at most 10 µs.
+aout is resampled at 20 kHz over the ten periods from 0.5 s, and thd_pct is the root sum of the second to tenth harmonics over the fundamental, from an FFT of those periods without a window.
+The sine runs without the noise, since the noise in a 1 Hz bin would be counted as distortion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``sensitivity_pct``, ``false_runs_per_min``
+     - detected share of R-waves and false runs per minute, 0.3 mV R-wave at ``threshold_code``
+   * - ``threshold_code``
+     - code given by the rule above for 0.3 mV
+   * - ``sensitivity_05_pct``, ``false_runs_05_per_min``
+     - the same at 0.5 mV R-wave and code 3
+   * - ``thd_pct``
+     - distortion at 1 mVpp and 10 Hz
+   * - ``record_noise_uvrms``
+     - rms of the noise added to the records, dc to 1 kHz
+   * - ``density_1hz_nv``
+     - input-referred density at 1 Hz in nV/√Hz
+
+The figures below are the model's, with the noise spectrum of the schematic at the same corner, from ``signoff sim signoff/sukfe.toml model --corner C`` at commit 40b6572, the corners run one after another. The same command with ``--out``, run at tt alone and then at ss_cold and ff_hot at once, gave the same figures at commit cc0266b, which differs only in its tests.
+The rows qrs_sensitivity (at least 99 %) and thd (at most 1 %) are stretch rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - threshold_code
+     - 1
+     - 1
+     - 1
+   * - sensitivity_pct (%)
+     - 63.3
+     - 58.0
+     - 70.7
+   * - false_runs_per_min
+     - 353
+     - 308
+     - 455
+   * - sensitivity_05_pct (%)
+     - 70.7
+     - 68.0
+     - 69.3
+   * - false_runs_05_per_min
+     - 299
+     - 365
+     - 237
+   * - thd_pct (%)
+     - 0.295
+     - 0.338
+     - 0.699
+   * - record_noise_uvrms (µV)
+     - 123.2
+     - 85.5
+     - 393.6
+   * - density_1hz_nv (nV/√Hz)
+     - 23110
+     - 22215
+     - 26907
+   * - cpu_s, whole bench (s)
+     - 103.6
+     - 104.0
+     - 98.2
+
+qrs_sensitivity is missed at every corner and thd is met.
+record_noise_uvrms is dominated by the density below 0.1 Hz, which is largest at ff_hot, where the chain's lower corner is highest.
+The two disturbances were taken apart on the parameters and noise spectrum of the tt run at commit cc0266b, with the 0.3 mV record at code 1, in a Python session calling ``sukfe.model.record_deck`` with the wander or the noise left out (model).
+With the noise and no wander, 98.0 % of the R-waves were detected with 461 false runs a minute. With the wander and no noise, 36.0 % were detected with 21 false runs a minute, and without either 100 % with none.
+The noise alone is 21.9 mVrms at aout in that session, more than the 18.75 mV threshold of code 1, so it sets off the false runs. The wander of 300 µV passes the chain's band at full gain and is as large as the R-wave, so it holds aout above the threshold for long runs that begin away from any R peak, or below it through whole R-waves.
+With the noise and no wander at 0.5 mV and code 3, 95.3 % were detected with 61 false runs a minute.
+
+The records leave out the comparator's offset, hysteresis and strobe, the sequencer, the electrode offset and its drift, and any noise beyond that of the linearised chain at its operating point 10.5 ms after the low-noise release.
+They use one noise seed and one beat pattern, and the wander is a single sine.
+
 Planted fault
 -------------
 
@@ -228,5 +331,4 @@ What the model leaves out
 The tanh limit of each stage is the model's only nonlinearity, and the model has no noise, no offset and no drift.
 The gate current of the low-noise input pair and its drift after release, the summing-node level and the two dc solutions of the low-noise stage are outside it, and so are the supply, the header, the reference, the sequencer, the threshold ladder and the comparator.
 Its poles are those of the stages on ideal bias sinks, so the model's upper corner does not follow the reference's current over the corners.
-The long model records for qrs_sensitivity and thd are not built.
-The model's distortion at a 1 mVpp input would be set by the curvature of its tanh limits, and V_sat is taken from the clipping level, not fitted to the curvature of the stages, so a THD figure needs a fit of the knee first.
+The model's distortion at a 1 mVpp input is set by the curvature of its tanh limits, and V_sat is taken from the clipping level, not fitted to the curvature of the stages, so thd_pct is the distortion of the model's limits and not a measure of the stages' own curvature.
