@@ -1,4 +1,4 @@
-"""Seeded synthetic PQRST record, written as a SPICE source for the detection bench."""
+"""Seeded synthetic PQRST records, written as a SPICE source for the detection bench or as arrays for the model's records."""
 
 import argparse
 import math
