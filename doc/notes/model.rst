@@ -325,6 +325,11 @@ signoff's faults check, run at commit 6d4c8fb on a configuration that held only 
      - 45.564
      - 74.214
 
+With the records in the bench, the same patch on a copy of commit c7d4f97 still misses model_gain at tt (gain_error_db = 75.805, ``signoff sim signoff/sukfe.toml model --corner tt``, exit 1).
+Its records, however, meet qrs_sensitivity at 100 % with 3358 false runs a minute at 0.3 mV and 3348 at 0.5 mV (model with the patched schematic's noise).
+The patched chain has lost its gain, so its input-referred density is 6.3 mV/√Hz at 1 Hz, and the model's aout crosses the threshold near every R peak by noise alone.
+Sensitivity alone is therefore met by a chain that fires all the time, and only false_runs_per_min, which no row judges, shows it.
+
 What the model leaves out
 -------------------------
 
