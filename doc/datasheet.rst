@@ -82,8 +82,8 @@ Characteristics
 ---------------
 
 Each row of the locked limits with its figure at each corner. All analog figures are from the schematic except
-lna: pm_lna_cm, which is from the extracted layout, and model_gain, which compares the model with the schematic.
-Stretch rows gate nothing.
+lna: pm_lna_cm, which is from the extracted layout, model_gain, which compares the model with the schematic, and
+qrs_sensitivity and thd, which come from the model with the schematic's noise spectrum. Stretch rows gate nothing.
 
 =================== ======================== ============ ============ ============ ==============================
 Row                 Limit                    tt           ss_cold      ff_hot       Note
@@ -106,8 +106,8 @@ pm_pga              at least 55°             89.2         89.4         89.1
 startup             at most 0 failed         0            0            0            eleven held states
 lna: pm_lna_cm      at least 55°             88.7         90.5         86.5         extracted layout
 model_gain          at most 0.5 dB           0.0005       0.008        0.045        model against schematic
-qrs_sensitivity     at least 99 % (stretch)  not measured                           model records not built
-thd                 at most 1 % (stretch)    not measured                           model records not built
+qrs_sensitivity     at least 99 % (stretch)  63.3         58.0         70.7         not met, model records
+thd                 at most 1 % (stretch)    0.295        0.338        0.699        model, 1 mVpp
 logic_bench         at most 0 failed checks  0                                      Icarus
 logic_reset         at most 0 unknowns       0                                      Icarus
 flow_routing        at most 0 violations     0                                      stock OpenROAD flow
@@ -148,9 +148,22 @@ Threshold codes
 ---------------
 
 The threshold at aout is thr · vdda / 64 above vcm, 18.75 mV a code at 1.2 V, which is 94 µV a code at the input at
-46 dB. The table of codes against R-wave amplitude, with the sensitivity and false runs per minute that the model's
-noisy 60 s records give at each corner, is not yet made, because those records are not built. The detection rows
-above use code 3 for a 0.5 mV R-wave.
+46 dB. The rule for a user is the highest code whose threshold lies below half the R-wave's peak at aout, that is
+half the R-wave's amplitude times the gain. The model's 60 s records carry the chain's own input noise from its
+.noise spectrum at each corner and 300 µV of baseline wander at 0.3 Hz, and are sampled at 512 Hz as the comparator
+samples aout (doc/notes/model.rst):
+
+=========== ====== ============================ ============================ ============================
+R-wave      Code   tt                           ss_cold                      ff_hot
+=========== ====== ============================ ============================ ============================
+0.3 mV      1      63.3 %, 353 false runs/min   58.0 %, 308 false runs/min   70.7 %, 455 false runs/min
+0.5 mV      3      70.7 %, 299 false runs/min   68.0 %, 365 false runs/min   69.3 %, 237 false runs/min
+=========== ====== ============================ ============================ ============================
+
+The chain's own noise is 21.9 mVrms at aout at tt, more than one code, and the wander passes the band at full gain,
+so neither amplitude is detected reliably in these records. Without the wander the 0.5 mV record at code 3 detects
+95.3 % of the R-waves with 61 false runs a minute at tt (model). The detection rows above use a noiseless record and
+hold only there. Other amplitudes and codes are not run.
 
 Behavioural model
 -----------------
@@ -170,9 +183,32 @@ bpf         −3.992     5.2e-4      351          0.497
 pga         −1.996     5.9e-4      3419         0.600
 =========== ========== =========== ============ ==========
 
-The model has no noise, offset or drift, and leaves out the low-noise stage's gate current, the supply, the
+The model itself has no noise, offset or drift (the records add the chain's noise at its input), and it leaves
+out the low-noise stage's gate current, the supply, the
 reference, the sequencer, the ladder and the comparator. Its upper corner misses the chain's by 62 % at ss_cold and
 21 % at ff_hot. doc/notes/model.rst gives the extraction and the figures at every corner.
+
+Curves
+------
+
+The curves are drawn by ``make curves RUNS=...`` from the runs of the CI run of commit CIRUN (schematic).
+
+Gain from the electrode pair to aout at the 46 dB setting, linearised 10.5 ms after the low-noise release, with
+the band from 0.5 to 150 Hz shaded:
+
+.. image:: gain.png
+
+Input-referred noise density from 0.5 to 150 Hz, flicker of the input pair included:
+
+.. image:: noise.png
+
+aout against vcm through the wake-up with the 300 mV electrode offset, the judged window from 4 to 50 ms shaded:
+
+.. image:: wake.png
+
+The detection record at tt, aout with the threshold tap and the high decisions, R peaks dotted:
+
+.. image:: detect_tt.png
 
 Layout
 ------
@@ -182,10 +218,6 @@ of dummies above and its transistors on both sides of one routing channel below.
 signoff/lna.toml. No other block is drawn.
 
 .. image:: lna_layout.png
-
-The detection record at tt (``make demo``) is from the first build and has not been drawn again.
-
-.. image:: detect_tt.png
 
 Limitations
 -----------
@@ -197,8 +229,7 @@ Limitations
   exactly symmetric schematic only.
 - The start-up branch of the reference is mended to act from every held state, but a copy without it still starts
   from leakage inside the time the sequencer allows, so the planted fault that cuts it is not caught.
-- The curves of gain against frequency, the input-noise spectrum and the wake-up transients are not yet drawn from
-  the CI runs.
+- With its own noise the chain does not detect a 0.3 or 0.5 mV R-wave reliably at any code (Threshold codes).
 
 Every open item stands with its reason and figure in signoff/pending.
 
@@ -219,7 +250,7 @@ upper cutoff        135 to 383 Hz                     260 Hz                    
 input noise         1.53 uVrms                        not compared                    52.7 to 57.8 uVrms
 power               89.62 nW                          155 nW                          1.45 uW (1.21 uA at 1.2 V)
 CMRR                75 dB                             74 dB                           66.46 dB (30 samples, tt)
-THD                 about 2 %                         0.5 %                           not measured
+THD                 about 2 %                         0.5 %                           0.70 % (model)
 QRS comparator      latch                             none                            StrongARM, 512 Hz strobe
 =================== ================================= =============================== ===========================
 

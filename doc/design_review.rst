@@ -224,8 +224,8 @@ the fourth.
    * - U6
      - No detection figure includes the chain's own noise, because devices are silent in transient.
      - serious
-     - Partly built. The Verilog-A model (model/sukfe.va) and its bench give model_gain at every corner, but the long records that are to carry the chain's input noise are not built (doc/notes/model.rst).
-     - The model bench in signoff/sukfe.toml, with the planted chain fault ``chain_bpf_one_input``. The records are listed as ``model-bench`` in signoff/pending.
+     - Measured, not fixed. The model bench runs 60 s records on the Verilog-A model with the chain's own input noise from its .noise spectrum. With that noise and 300 µV of wander, 58 to 71 % of 0.3 mV R-waves are detected at code 1, with 308 to 455 false runs a minute, because the noise at aout (21.9 mVrms at tt) exceeds a code (doc/notes/model.rst).
+     - The model bench in signoff/sukfe.toml (stretch row qrs_sensitivity, with false runs beside it), with the planted chain fault ``chain_bpf_one_input``. Listed as ``qrs-sensitivity`` and ``model-bench`` in signoff/pending.
    * - V1
      - A servo settled during fast-settle learns the offsets, not ΔI, and returns picoamperes at release.
      - serious
