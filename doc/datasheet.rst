@@ -7,7 +7,7 @@ and reports the decision on ``qrs``. It runs from 1.08 to 1.32 V at 0 to 70 °C 
 1.2 uA while awake at 1.2 V and 27 °C, and is settled 3.9 ms after ``en`` rises. Everything except two synchroniser
 flip-flops, a power-on reset and a few clamp gates sits behind a supply header.
 
-Unless a figure names another run, every figure below comes from the CI run of commit 68c0b29 (``bash .ci/run`` on a
+Unless a figure names another run, every figure below comes from the CI run of commit 5661545 (``bash .ci/run`` on a
 fresh clone, 2026-12-26), in which ``signoff run signoff/sukfe.toml`` simulated the schematic of every block with
 estimated wire loads and ``signoff run signoff/lna.toml`` the extracted layout of the low-noise stage. The
 specification judges gain, band and noise with the low-noise stage extracted, and the chain benches do not yet
@@ -191,7 +191,7 @@ reference, the sequencer, the ladder and the comparator. Its upper corner misses
 Curves
 ------
 
-The curves are drawn by ``make curves RUNS=...`` from the runs of the CI run of commit CIRUN (schematic).
+The curves are drawn by ``make curves RUNS=...`` from the runs of the CI run of commit 5661545 (schematic).
 
 Gain from the electrode pair to aout at the 46 dB setting, linearised 10.5 ms after the low-noise release, with
 the band from 0.5 to 150 Hz shaded:

@@ -42,7 +42,7 @@ The drawn low-noise stage (574.8 by 261.4 µm, `make layout-png`), with its capa
 
 ## Results
 
-Every analog figure of signoff/sukfe.toml below is from the schematic with estimated wire loads, the lna rows of signoff/lna.toml are from the extracted layout of the low-noise stage, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 on a fresh clone of commit 68c0b29 (`bash .ci/run`, which calls `make check`), except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
+Every analog figure of signoff/sukfe.toml below is from the schematic with estimated wire loads, the lna rows of signoff/lna.toml are from the extracted layout of the low-noise stage, the flow's figures are from seq's routed standard-cell layout, and each comes from the `signoff run` inside the CI run of 2026-12-26 on a fresh clone of commit 5661545 (`bash .ci/run`, which calls `make check`), whose figures equal those of the earlier run on 68c0b29, except where a row names another run; the worst corner is named. Rows that are not met stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Corner | Source | Met |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ Every analog figure of signoff/sukfe.toml below is from the schematic with estim
 | startup | at most 0 failed starts | 0, from eleven held states, six of them with vdda already up; the planted cut of the start-up branch is not caught (startup-branch) | all three | schematic | met |
 | lna: pm_lna_cm | at least 55 deg, extracted | 86.5 deg (88.7 at tt, 90.5 at ss_cold); drc, lvs and pex pass and the planted layout fault is caught | ff_hot | extracted layout | met |
 | model_gain | at most 0.5 dB | 0.045 dB (0.0005 at tt, 0.008 at ss_cold); the planted chain fault reads about 75 dB and is caught | ff_hot | model against the schematic | met |
-| qrs_sensitivity (stretch) | at least 99 % | not measured: the long model records are not built (model-bench) |  |  | not measured |
-| thd (stretch) | at most 1 % | not measured: the long model records are not built (model-bench) |  |  | not measured |
+| qrs_sensitivity (stretch) | at least 99 % | 58.0 % with 308 false runs a minute on the 0.3 mV record at code 1 (63.3 % and 353 at tt, 70.7 % and 455 at ff_hot); the chain's own noise exceeds one code at aout (qrs-sensitivity) | ss_cold | model with the schematic's noise spectrum | no |
+| thd (stretch) | at most 1 % | 0.699 % at 1 mVpp and 10 Hz (0.295 at tt, 0.338 at ss_cold), the distortion of the model's tanh limits | ff_hot | model | met |
 | logic_bench | at most 0 failed checks | 0 | none (Icarus) | RTL with the kit's cell models | met |
 | logic_reset | at most 0 unknown outputs | 0, from unknown and from all ones | none (Icarus) | RTL with the kit's cell models | met |
 | flow_routing | at most 0 violations | 0 | routed by the stock flow | seq's routed layout | met |
@@ -74,7 +74,7 @@ Every analog figure of signoff/sukfe.toml below is from the schematic with estim
 
 The noise bench prints the input-referred shares by source. At ff_hot the input pair's flicker gives 48.6 uVrms, its gate-current shot noise 18.8, the pseudo-resistors 4.1, the poly resistors under 0.01 and the rest 24.6 uVrms. The ac, noise and cmrr benches linearise 10.5 ms (cmrr 5.5 ms) after the low-noise release and print where: the summing nodes at 0.471, 0.584 and 0.340 V and the low-noise tail 518, 230 and 836 mV from vdda at tt, ss_cold and ff_hot. Where the chain settles after seconds at ss_cold is not known (lna-dc-chain). The low-noise stage's operating point, its behaviour over mismatch, the 4 s wake-up and the three noise attempts are in doc/notes/lna.rst.
 
-The detection record at tt (`make demo`, from `signoff sim signoff/sukfe.toml detect --corner tt`, schematic) was made with the first build and has not been drawn again:
+The detection record at tt, drawn by `make curves` from the detection run of that CI run (schematic); gain, input noise and the wake-up at each corner are in the datasheet:
 
 ![detection at tt](doc/detect_tt.png)
 
@@ -95,6 +95,7 @@ The power-on reset draws 1.46 nA at ff_hot and 0.054 nA at tt once released (its
 
 ```
 make demo       # detection record at tt, plot in doc/detect_tt.png
+make curves RUNS=build/signoff/sukfe/spec   # datasheet curves from a signoff run's folder
 make check      # builds everything, runs the Python tests, then signoff run on signoff/sukfe.toml and signoff/lna.toml
 make logic      # the sequencer's Icarus benches alone
 make crossings  # shortest bench of each block at the crossing corners, by hand; figures in doc/crossings.rst
@@ -109,22 +110,22 @@ signoff sim signoff/sukfe.toml model --corner tt   # the model against the trans
 
 ## Run times
 
-The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 68c0b29 with an empty HOME) took 1552 s wall (25 min 52 s) and 8,777 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that run, from the times of its deck and log files, with the other runs sharing the machine, beside the same figure from the CI run of 7f26ca9. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
+The CI run of 2026-12-26 (`bash .ci/run` on a fresh clone of commit 5661545 with an empty HOME) took 1452 s wall (24 min 12 s) and 7,922 s user CPU on the 8-core machine, almost all of it in the two `signoff run` calls, which run up to eight one-thread runs at once. ngspice's batch log prints no CPU time, so the table gives the wall time of each bench's run at tt inside that run, from the times of its deck and log files, with the other runs sharing the machine, beside the same figure from the CI run of 7f26ca9, before the model and the start-up pull-up. The run of 68c0b29, before the model's records, took 1552 s wall and 8,777 s CPU on a more heavily loaded machine. How the long transients spend their time, and the settings chosen against a tighter run, are in doc/notes/run-time.rst.
 
-| Bench | Runs at tt | Wall time at tt, 68c0b29 | Wall time at tt, 7f26ca9 | Budget at tt |
+| Bench | Runs at tt | Wall time at tt, 5661545 | Wall time at tt, 7f26ca9 | Budget at tt |
 |---|---|---|---|---|
-| detect | 1 | 1355 s | 1356 s | 500 s |
-| wake | 1 | 421 s | 416 s | 150 s |
-| ac | 1 | 39 s | 37 s | 30 s |
-| noise | 1 | 40 s | 33 s | 30 s |
-| cmrr | 30 mismatch samples | 320 s in all | 332 s in all | 300 s |
-| supply | 1 | 485 s | 501 s | 120 s |
-| loops | 1 | 205 s | 173 s | 60 s |
+| detect | 1 | 1175 s | 1356 s | 500 s |
+| wake | 1 | 368 s | 416 s | 150 s |
+| ac | 1 | 37 s | 37 s | 30 s |
+| noise | 1 | 30 s | 33 s | 30 s |
+| cmrr | 30 mismatch samples | 293 s in all | 332 s in all | 300 s |
+| supply | 1 | 415 s | 501 s | 120 s |
+| loops | 1 | 200 s | 173 s | 60 s |
 | startup | 1 | 10 s | 5 s | 10 s |
-| model | 1 | 70 s (72.7 s of CPU by its own count, 71.8 s at ss_cold and ff_hot) | not built | 200 s |
-| por_10us, por_1ms, por_10ms | 1 each | 66 s, 14 s, 58 s | 67 s, 14 s, 62 s | |
-| faults (startup at three corners for two iref faults, model at three corners for the chain fault, and logic, patched) | 10 | 140 s in all | 10 s in all, without the model | |
-| lna_loop (signoff/lna.toml, extracted layout) | 1 | 29 s for the three corners | 23 s at tt alone | |
+| model | 1 | 110 s (108.0 s of CPU by its own count, 105.2 and 101.9 s at ss_cold and ff_hot) | not built | 200 s |
+| por_10us, por_1ms, por_10ms | 1 each | 55 s, 11 s, 51 s | 67 s, 14 s, 62 s | |
+| faults (startup at three corners for two iref faults, model at three corners for the chain fault, and logic, patched) | 10 | 235 s in all | 10 s in all, without the model | |
+| lna_loop (signoff/lna.toml, extracted layout) | 1 | 28 s for the three corners | 23 s at tt alone | |
 | drc, lvs, pex of the low-noise layout (signoff/lna.toml) | 1 each | 7 s, 2 s, 2 s | 7 s, 2 s, 2 s | |
 
 The startup bench doubled because each copy's start-up pull-up is a stack of thirty devices (doc/notes/iref.rst). The whole CI is over its 7,200 s of CPU while within its 30 minutes, which stands in signoff/pending as ci-budget. The chain benches simulate the low-noise schematic, so the drawn stage adds only the lna configuration's runs; the CI run of 1748e00, with the drawn stage in every chain bench, took 1391 s wall and 8,079 s CPU (doc/notes/lna.rst).
