@@ -9,21 +9,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy
 
+from . import model
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def read_pairs(path, columns=2):
+def read_pairs(path):
     """x and y of a one-vector wrdata file, refusing a file that is missing, short or not numeric."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise SystemExit(f"{path}: missing or empty")
     try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
+        x, y = model.read_sweep(path)
+    except (model.ModelError, OSError, ValueError) as error:
         raise SystemExit(f"{path}: {error}")
-    if data.shape[0] < 2 or data.shape[1] < columns or not numpy.all(numpy.isfinite(data[:, :columns])):
-        raise SystemExit(f"{path}: expected at least two rows of {columns} finite columns")
-    return data[:, 0], data[:, 1]
+    return numpy.asarray(x), numpy.asarray(y)
 
 
 def corner_data(runs, bench, name, corners=CORNERS):

@@ -48,20 +48,26 @@ def runs(edges, high):
     return found
 
 
-def score(peaks, found):
-    """Errors (missed R-waves, runs away from every R-wave, and every run after the first at one R-wave)
-    and the largest distance between an R peak and the first decision of its first run."""
+def assign(peaks, found):
+    """First decisions of the runs that each R peak owns, by index, and the count of runs that no peak owns."""
     if not peaks:
         raise ValueError("no R peaks")
     owned = {index: [] for index in range(len(peaks))}
-    errors = 0
-    for first, last in found:
+    stray = 0
+    for first, _ in found:
         distances = [abs(first - peak) for peak in peaks]
         nearest = int(numpy.argmin(distances))
         if distances[nearest] <= ASSOCIATION_S:
             owned[nearest].append(first)
         else:
-            errors += 1
+            stray += 1
+    return owned, stray
+
+
+def score(peaks, found):
+    """Errors (missed R-waves, runs away from every R-wave, and every run after the first at one R-wave)
+    and the largest distance between an R peak and the first decision of its first run."""
+    owned, errors = assign(peaks, found)
     latencies = []
     for index, starts in owned.items():
         if not starts:

@@ -139,42 +139,34 @@ def compile_model(source, osdi):
 
 # parsing
 
-def read_response(path):
-    """Frequency and complex response from wrdata of one complex vector."""
-    frequency, response = [], []
+def read_columns(path, count, what):
+    """Rows of finite numbers from a wrdata file, each with count columns, at least two of them."""
+    rows = []
     for line in Path(path).read_text().split("\n"):
-        if not line.strip():
-            continue
         words = line.split()
-        if len(words) != 3:
-            raise ModelError(f"{path}: expected frequency, real and imaginary part in '{line}'")
+        if not words:
+            continue
+        if len(words) != count:
+            raise ModelError(f"{path}: expected {what} in '{line}'")
         numbers = [float(word) for word in words]
         if not all(map(math.isfinite, numbers)):
             raise ModelError(f"{path}: '{line}' is not finite")
-        frequency.append(numbers[0])
-        response.append(complex(numbers[1], numbers[2]))
-    if len(frequency) < 2:
-        raise ModelError(f"{path} holds no response")
-    return frequency, response
+        rows.append(numbers)
+    if len(rows) < 2:
+        raise ModelError(f"{path} holds fewer than two rows of {what}")
+    return rows
+
+
+def read_response(path):
+    """Frequency and complex response from wrdata of one complex vector."""
+    rows = read_columns(path, 3, "frequency, real and imaginary part")
+    return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
 
 
 def read_sweep(path):
     """Swept value and result from wrdata of one real vector."""
-    sweep, output = [], []
-    for line in Path(path).read_text().split("\n"):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2:
-            raise ModelError(f"{path}: expected swept value and result in '{line}'")
-        numbers = [float(word) for word in words]
-        if not all(map(math.isfinite, numbers)):
-            raise ModelError(f"{path}: '{line}' is not finite")
-        sweep.append(numbers[0])
-        output.append(numbers[1])
-    if len(sweep) < 2:
-        raise ModelError(f"{path} holds no sweep")
-    return sweep, output
+    rows = read_columns(path, 2, "swept value and result")
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 # extraction
@@ -290,15 +282,9 @@ def record_score(peaks, found, duration):
     detection bench, and an R-wave with such a run is detected. A run that belongs to no R peak is false."""
     if not peaks:
         raise ModelError("no R peaks")
-    detected, false = set(), 0
-    for first, _ in found:
-        distances = [abs(first - peak) for peak in peaks]
-        nearest = int(numpy.argmin(distances))
-        if distances[nearest] <= detect.ASSOCIATION_S:
-            detected.add(nearest)
-        else:
-            false += 1
-    return 100 * len(detected) / len(peaks), false * 60 / duration
+    owned, false = detect.assign(peaks, found)
+    detected = sum(1 for starts in owned.values() if starts)
+    return 100 * detected / len(peaks), false * 60 / duration
 
 
 def harmonic_distortion(time, output, frequency, harmonics=10):
