@@ -301,7 +301,6 @@ def capacitor_array(x0, y0, stubs):
         rect(top, layer, x - 0.3, low, x + 0.3, top_row - 3.7)
         label("in" + side, layer, x, low + 1)
 
-    # the feedback lines and the summing-node centre lines all run up to row 6, so each pair has one length
     # both pairs of lines run the column's full height, so each passes over the same input units
     end = y0 + len(CENTRE_COLUMN) * PITCH + UNIT
     for net, depth in (("fbp", low), ("fbn", low - 4)):
