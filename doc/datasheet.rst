@@ -76,7 +76,9 @@ done           until en falls              bias_en, ready, clock gated off
 
 From a power-on with ``en`` tied high and vdd ramped in 10 µs, ``ready`` rises 3.88 to 3.91 ms after the power-on
 reset lets go (row por_ready_10us, every corner). aout stays within 6.5 mV of vcm from 4 to 50 ms after ``en`` at
-every corner with the 300 mV electrode offset (row wake).
+every corner with the 300 mV electrode offset (row wake). That is for nominal devices: with the kit's mismatch aout
+leaves the 20 mV window at ff_hot, reading 26.4, 35.8 and 27.3 mV in three samples of the wake deck (schematic of
+commit 438bb77, doc/notes/lna.rst; lna-mismatch).
 
 Characteristics
 ---------------
@@ -225,8 +227,8 @@ Limitations
 - The chain benches simulate the low-noise schematic. With the drawn stage the detection rows fail, because the
   stage ramps its outputs on femtoampere differences between its summing nodes, and the kit's mismatch gives the
   schematic such differences too: the drift bench at ss_cold reads +47.5 to +60.5 mV between the low-noise outputs
-  from 0.4 to 0.5 s in three mismatch samples (doc/notes/lna.rst). The detection figures above hold for the nominal,
-  exactly symmetric schematic only.
+  from 0.4 to 0.5 s in three mismatch samples (doc/notes/lna.rst). The detection and wake-up figures above hold for
+  the nominal, exactly symmetric schematic only.
 - The start-up branch of the reference is mended to act from every held state, but a copy without it still starts
   from leakage inside the time the sequencer allows, so the planted fault that cuts it is not caught.
 - With its own noise the chain does not detect a 0.3 or 0.5 mV R-wave reliably at any code (Threshold codes).

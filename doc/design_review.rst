@@ -226,6 +226,11 @@ the fourth.
      - serious
      - Measured, not fixed. The model bench runs 60 s records on the Verilog-A model with the chain's own input noise from its .noise spectrum. With that noise and 300 µV of wander, 58 to 71 % of 0.3 mV R-waves are detected at code 1, with 308 to 455 false runs a minute, because the noise at aout (21.9 mVrms at tt) exceeds a code (doc/notes/model.rst).
      - The model bench in signoff/sukfe.toml (stretch row qrs_sensitivity, with false runs beside it), with the planted chain fault ``chain_bpf_one_input``. Listed as ``qrs-sensitivity`` and ``model-bench`` in signoff/pending.
+   * - U7
+     - The datasheet gave the wake figure unqualified, but under mismatch aout leaves the 20 mV window at ff_hot.
+     - moderate
+     - The datasheet's Wake-up sequence and Limitations confine it to nominal devices.
+     - Listed as ``lna-mismatch`` (U3).
    * - V1
      - A servo settled during fast-settle learns the offsets, not ΔI, and returns picoamperes at release.
      - serious
